@@ -1,0 +1,253 @@
+"""Converter decks: analog blocks as transistors, the control RTL co-simulated in Icarus through d_cosim."""
+
+import math
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CLOCK_PERIOD = 125e-9
+FIRST_CLOCK = 1e-6
+FRAME_CLOCKS = 160
+DECIDE_EDGE = 18
+RAMP_EDGE = 50
+OUTPUT_EDGE = 130
+RAMP_COUNTS = 80
+SYNC_EDGES = 2
+REFERENCE_SETTLE = 20e-6  # ramp reference start-up limit, before the first ramp
+MODE_PINS = {"auto": (0, 0), "gain1": (0, 1), "gain8": (1, 0)}
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    vref: float
+    ibias: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+    @classmethod
+    def from_environment(cls):
+        keys = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_IBIAS",
+                "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+        missing = [key for key in keys if not os.environ.get(key)]
+        if missing:
+            raise SimulationError("environment lacks " + ", ".join(missing))
+        return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                   float(os.environ["SIGNOFF_VREF"]), float(os.environ["SIGNOFF_IBIAS"]),
+                   Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                   Path(os.environ["SIGNOFF_DIR"]))
+
+
+# FRAME TIMES
+@dataclass
+class Timing:
+    """Clock edges of a run whose rst_n rises just before clock edge `release_index`."""
+
+    release_index: int
+
+    @classmethod
+    def settled(cls, settle=REFERENCE_SETTLE):
+        """rst_n released so that the first ramp starts once `settle` has passed since power-up."""
+        return cls(math.ceil((settle - FIRST_CLOCK) / CLOCK_PERIOD) - SYNC_EDGES - RAMP_EDGE)
+
+    def clock_edge(self, index):
+        return FIRST_CLOCK + index * CLOCK_PERIOD
+
+    def release_time(self):
+        return self.clock_edge(self.release_index) - 30e-9
+
+    def frame_edge(self, frame, edge):
+        """Start of the rising clock edge `edge` of frame `frame`."""
+        return self.clock_edge(self.release_index + SYNC_EDGES + frame * FRAME_CLOCKS + edge)
+
+    def output_time(self, frame):
+        return self.frame_edge(frame, OUTPUT_EDGE) + 0.6 * CLOCK_PERIOD
+
+
+def compile_control(folder, source=ROOT / "rtl" / "pumrange_control.sv"):
+    """Compile the control RTL; d_cosim takes the compiled file's name with no extension."""
+    target = Path(folder) / "pumrange_control"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(target), str(source)],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SimulationError("iverilog failed: " + result.stderr.strip())
+    return target
+
+
+def input_pwl(levels, timing):
+    """vin: one level a frame, each changed in the idle phase before its frame's track."""
+    points = [(0.0, levels[0])]
+    for frame, level in enumerate(levels[1:], start=1):
+        change = timing.frame_edge(frame, 0) - 2e-6
+        points += [(change, levels[frame - 1]), (change + 10e-9, level)]
+    return " ".join(f"{t:.10g} {v:.10g}" for t, v in points)
+
+
+# DECK SECTIONS
+def pins(corner, levels, timing):
+    stop_low = timing.release_time()
+    return f"""* SUPPLIES AND PINS
+vsupply vdd 0 pwl(0 0 1u {corner.vdd})
+vreference vref_source 0 pwl(0 0 1u {corner.vref})
+rreference vref_source vref 100
+vbias_supply bias_supply 0 pwl(0 0 1u {corner.vdd})
+ibias_pin bias_supply ibias {corner.ibias}
+vinput vin_source 0 pwl({input_pwl(levels, timing)})
+rinput vin_source vin 1k
+vclock clk_source 0 pulse(0 {corner.vdd} {FIRST_CLOCK} 1n 1n {CLOCK_PERIOD / 2 - 1e-9:.6g} {CLOCK_PERIOD:.6g})
+rclock clk_source clk 100
+vreset rst_source 0 pwl(0 0 {stop_low:.10g} 0 {stop_low + 1e-9:.10g} {corner.vdd})
+rreset rst_source rst_n 100
+"""
+
+
+def logic(corner, mode, vvp):
+    mode_high, mode_low = MODE_PINS[mode]
+    outputs = "trk bps rst8 amp8 selamp rramp rwin cwin range code5 code4 code3 code2 code1 code0 done"
+    digital = " ".join(name + "_d" for name in outputs.split())
+    return f"""* CONTROL LOGIC
+vmode1 mode1 0 {mode_high * corner.vdd}
+vmode0 mode0 0 {mode_low * corner.vdd}
+abridge_in [clk rst_n mode1 mode0 rdec cdec] [clk_d rst_n_d mode1_d mode0_d rdec_d cdec_d] to_logic
+.model to_logic adc_bridge(in_low={corner.vdd / 2} in_high={corner.vdd / 2} rise_delay=100p fall_delay=100p)
+acontrol [clk_d rst_n_d mode1_d mode0_d rdec_d cdec_d] [{digital}] control
+.model control d_cosim simulation="ivlng" sim_args=["{vvp}"]
+abridge_out [{digital}] [{outputs}] to_analog
+.model to_analog dac_bridge(out_low=0 out_high={corner.vdd} t_rise=300p t_fall=300p)
+"""
+
+
+def deck(corner, title, body, stop, probes, data_file):
+    return f"""{title}
+.include {corner.header}
+.include {corner.netlist}
+.include {ROOT}/spice/gain8.spice
+.include {ROOT}/spice/pumrange.spice
+
+{body}
+.control
+save {" ".join(probes)}
+tran 2n {stop:.10g} 0 2n
+set wr_singlescale
+set wr_vecnames
+wrdata {data_file} {" ".join(probes)}
+.endc
+.end
+"""
+
+
+# RUNS
+def run_deck(folder, name, text):
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    errors = [line for line in output.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        raise SimulationError(f"{name}: ngspice failed ({result.returncode}): " + "; ".join(errors[:3]))
+    return read_waveforms(folder / f"{name}.data")
+
+
+def read_waveforms(path):
+    """Columns of a wrdata file, keyed by vector name."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise SimulationError(f"no waveform file: {error}") from error
+    if len(lines) < 3:
+        raise SimulationError(f"{path} holds no samples")
+    names = lines[0].split()
+    columns = {name: [] for name in names}
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) != len(names):
+            raise SimulationError(f"{path}: unparsed line {line!r}")
+        for name, word in zip(names, words):
+            columns[name].append(float(word))
+    return columns
+
+
+def run_parallel(jobs, workers):
+    """Run (folder, name, text) jobs, one ngspice thread each, `workers` at a time."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(lambda job: run_deck(*job), jobs))
+
+
+def value_at(waves, name, time):
+    times, values = waves["time"], waves[name]
+    if not times[0] <= time <= times[-1]:
+        raise SimulationError(f"{name} is not simulated at {time}")
+    for index in range(1, len(times)):
+        if times[index] >= time:
+            t0, t1 = times[index - 1], times[index]
+            v0, v1 = values[index - 1], values[index]
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    return values[-1]
+
+
+def rising_crossings(waves, name, level, start, stop):
+    times, values = waves["time"], waves[name]
+    found = []
+    for index in range(1, len(times)):
+        if start <= times[index] <= stop and values[index - 1] < level <= values[index]:
+            t0, t1 = times[index - 1], times[index]
+            v0, v1 = values[index - 1], values[index]
+            found.append(t0 + (t1 - t0) * (level - v0) / (v1 - v0))
+    return found
+
+
+def logic_level(value, vdd):
+    if value > 0.8 * vdd:
+        return 1
+    if value < 0.2 * vdd:
+        return 0
+    raise SimulationError(f"logic level {value} V is neither 0 nor 1")
+
+
+def frame_result(waves, timing, frame, vdd):
+    """Range and code that the control registered at the output edge of a frame."""
+    time = timing.output_time(frame)
+    range_bit = logic_level(value_at(waves, "v(range)", time), vdd)
+    code = 0
+    for bit in range(5, -1, -1):
+        code = 2 * code + logic_level(value_at(waves, f"v(code{bit})", time), vdd)
+    return range_bit, code
+
+
+# CONVERTER
+CONVERTER_PROBES = ["v(range)", "v(code5)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)",
+                    "v(done)", "v(xdut.held)", "v(xdut.amp)", "v(xdut.sig)", "v(xdut.ramp)", "v(cdec)"]
+
+
+def converter_job(corner, levels, mode, name, vvp, probes=(), stop=None):
+    timing = Timing.settled()
+    body = (pins(corner, levels, timing)
+            + "\n* CONVERTER\nxdut vin vref ibias clk trk bps rst8 amp8 selamp rramp rwin cwin rdec cdec vdd 0 pumrange\n\n"
+            + logic(corner, mode, vvp))
+    stop = stop or timing.output_time(len(levels) - 1) + 20e-9
+    probes = list(probes) + CONVERTER_PROBES
+    return (corner.folder, name, deck(corner, "pumrange converter", body, stop, probes, f"{name}.data"))
+
+
+def converter_results(corner, waves, levels):
+    timing = Timing.settled()
+    return [frame_result(waves, timing, frame, corner.vdd) for frame in range(len(levels))]

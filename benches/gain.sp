@@ -1,0 +1,60 @@
+gain-8 stage closed-loop gain over two frames
+
+.include spice/gain8.spice
+.include spice/drivers.spice
+
+.param tclk=125n tframe={160*tclk}
+
+* SUPPLY AND BIAS
+vsupply vdd 0 {vdd}
+iref vdd ibias {ibias}
+xbias ibias vbn vbp vbnc vbpc vdd 0 bias
+
+* 0.2 V TAP
+* Stands in for the divider until spice/divider.spice exists: vref/6 behind the tap's
+* Thevenin resistance (5 x 25 / 30 units of 16 kOhm) and its 3.7 pF of decoupling.
+vtap tap_source 0 {vref/6}
+rtap tap_source tap200 60k
+ctap tap200 0 3.7p
+
+* SWITCH CONTROLS
+vrst rst_source 0 pulse({vdd} 0 {16*tclk} 1n 1n {114*tclk-1n} {tframe})
+rrst rst_source rst_in 100
+xdrive_rst rst_in rst rst_b vdd 0 switch_driver
+
+vsmp smp_source 0 pulse({vdd} 0 {16.5*tclk} 1n 1n {143.5*tclk-1n} {tframe})
+rsmp smp_source smp_in 100
+xdrive_smp smp_in smp smp_b vdd 0 switch_driver
+
+vamp amp_source 0 pulse(0 {vdd} {18*tclk} 1n 1n {112*tclk-1n} {tframe})
+ramp amp_source amp_in 100
+xdrive_amp amp_in amp amp_b vdd 0 switch_driver
+
+* INPUT
+* 10 mV in the first frame, 70 mV in the second, changed during idle
+vin vin_source 0 pwl(0 10m {140*tclk} 10m {140*tclk+1n} 70m)
+rin vin_source vin 1k
+
+* STAGE
+* out and fb are joined as in the converter
+xdut vin tap200 out out rst rst_b smp smp_b amp amp_b vbn vbp vbnc vbpc vdd 0 gain8
+cload out 0 60f
+
+.control
+set num_threads=1
+save v(out) v(vin)
+tran 2n 26.5u
+
+* edge 16 of each frame for the input, edge 50 for the output
+meas tran vin_low find v(vin) at=2u
+meas tran vin_high find v(vin) at=22u
+meas tran out_low find v(out) at=6.25u
+meas tran out_high find v(out) at=26.25u
+
+let gain = (out_high - out_low) / (vin_high - vin_low)
+let pedestal = out_low - gain * vin_low
+echo "gain = $&gain"
+echo "pedestal_v = $&pedestal"
+.endc
+
+.end

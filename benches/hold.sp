@@ -1,0 +1,62 @@
+hold drift of held and amp from sample to the last count
+
+.include spice/gain8.spice
+.include spice/drivers.spice
+
+.param tclk=125n tframe={160*tclk}
+
+* SUPPLY AND BIAS
+vsupply vdd 0 {vdd}
+iref vdd ibias {ibias}
+xbias ibias vbn vbp vbnc vbpc vdd 0 bias
+vreference vref_source 0 {vref}
+rreference vref_source vref 100
+xdivider vref tap80 tap200 0 divider
+
+* SWITCH CONTROLS, ONE GAIN-8 FRAME
+vtrk trk_source 0 pulse({vdd} 0 {16.5*tclk} 1n 1n {143.5*tclk-1n} {tframe})
+rtrk trk_source trk_in 100
+xdrive_trk trk_in trk trk_b vdd 0 switch_driver
+vbps bps_source 0 pulse({vdd} 0 {16*tclk} 1n 1n {tclk-1n} {tframe})
+rbps bps_source bps_in 100
+xdrive_bps bps_in bps bps_b vdd 0 switch_driver
+vrst rst_source 0 pulse({vdd} 0 {16*tclk} 1n 1n {114*tclk-1n} {tframe})
+rrst rst_source rst_in 100
+xdrive_rst rst_in rst rst_b vdd 0 switch_driver
+vamp amp_source 0 pulse(0 {vdd} {18*tclk} 1n 1n {112*tclk-1n} {tframe})
+ramp amp_source amp_in 100
+xdrive_amp amp_in amp amp_b vdd 0 switch_driver
+
+* INPUTS
+* The held input swings from 0.8 V to 0 after the sample, the worst voltage across the open gate.
+vheld held_source 0 pwl(0 0.8 {17*tclk} 0.8 {17*tclk+1n} 0)
+rheld held_source vin_held 1k
+* 95 mV puts the stage output at its highest gain-8 level.
+vstage stage_source 0 pwl(0 95m {17*tclk} 95m {17*tclk+1n} 0.8)
+rstage stage_source vin_stage 1k
+
+* BLOCKS
+xhold vin_held held trk trk_b bps bps_b vdd 0 track_hold
+xstage vin_stage tap200 out out rst rst_b trk trk_b amp amp_b vbn vbp vbnc vbpc vdd 0 gain8
+xmux held out sig sh sh_b sa sa_b vdd 0 mux
+vsh sh 0 {vdd}
+vsh_b sh_b 0 0
+vsa sa 0 0
+vsa_b sa_b 0 {vdd}
+csig sig 0 30f
+
+.control
+set num_threads=1
+save v(held) v(out)
+tran 2n 16.3u
+meas tran held_start find v(held) at=2.2u
+meas tran held_end find v(held) at=16.25u
+meas tran out_start find v(out) at=6.25u
+meas tran out_end find v(out) at=16.25u
+let held_drift = (held_end - held_start) * 1e3
+let amp_drift = (out_end - out_start) * 1e3
+echo "held_drift_mv = $&held_drift"
+echo "amp_drift_mv = $&amp_drift"
+.endc
+
+.end

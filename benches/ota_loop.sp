@@ -1,0 +1,108 @@
+gain-8 stage loop gain in amplify and in reset
+
+.include spice/gain8.spice
+.include spice/drivers.spice
+
+* SUPPLY
+vsupply vdd 0 {vdd}
+
+* AMPLIFY CONFIGURATION
+iref_a vdd ibias_a {ibias}
+xbias_a ibias_a vbn_a vbp_a vbnc_a vbpc_a vdd 0 bias
+
+* Stands in for the divider until spice/divider.spice exists: vref/6 behind the tap's
+* Thevenin resistance (5 x 25 / 30 units of 16 kOhm) and its 3.7 pF of decoupling.
+vtap_a tap_source_a 0 {vref/6}
+rtap_a tap_source_a tap_a 60k
+ctap_a tap_a 0 3.7p
+
+vrst_a rst_in_a 0 0
+xdrive_rst_a rst_in_a rst_a rst_b_a vdd 0 switch_driver
+vsmp_a smp_in_a 0 0
+xdrive_smp_a smp_in_a smp_a smp_b_a vdd 0 switch_driver
+vamp_a amp_in_a 0 {vdd}
+xdrive_amp_a amp_in_a amp_a amp_b_a vdd 0 switch_driver
+
+vin_a vin_source_a 0 50m
+rin_a vin_source_a vin_a 1k
+
+xamplify vin_a tap_a out_a fb_a rst_a rst_b_a smp_a smp_b_a amp_a amp_b_a vbn_a vbp_a vbnc_a vbpc_a vdd 0 gain8
+cload_a out_a 0 60f
+
+* With the reset open the summing node has no DC path, and in the converter its charge
+* comes from the reset. A 1e12 H choke from fb sets it instead, invisible above 10 Hz,
+* and the 0.4 V in series parks the output where 50 mV of input would put it.
+vpark_a fb_a park_a 0.4
+lpark_a park_a xamplify.sum 1e12
+
+* Middlebrook injection at out/fb
+vbreak_a fb_a out_a dc 0 ac 1
+ibreak_a 0 fb_a dc 0 ac 0
+
+* RESET CONFIGURATION
+iref_r vdd ibias_r {ibias}
+xbias_r ibias_r vbn_r vbp_r vbnc_r vbpc_r vdd 0 bias
+
+vtap_r tap_source_r 0 {vref/6}
+rtap_r tap_source_r tap_r 60k
+ctap_r tap_r 0 3.7p
+
+vrst_r rst_in_r 0 {vdd}
+xdrive_rst_r rst_in_r rst_r rst_b_r vdd 0 switch_driver
+vsmp_r smp_in_r 0 {vdd}
+xdrive_smp_r smp_in_r smp_r smp_b_r vdd 0 switch_driver
+vamp_r amp_in_r 0 0
+xdrive_amp_r amp_in_r amp_r amp_b_r vdd 0 switch_driver
+
+vin_r vin_source_r 0 50m
+rin_r vin_source_r vin_r 1k
+
+xreset vin_r tap_r out_r fb_r rst_r rst_b_r smp_r smp_b_r amp_r amp_b_r vbn_r vbp_r vbnc_r vbpc_r vdd 0 gain8
+cload_r out_r 0 60f
+
+vbreak_r fb_r out_r dc 0 ac 1
+ibreak_r 0 fb_r dc 0 ac 0
+
+.control
+set num_threads=1
+
+* voltage injection
+ac dec 40 1 1g
+let tv_a = -v(out_a) / v(fb_a)
+let tv_r = -v(out_r) / v(fb_r)
+
+* current injection
+alter vbreak_a acmag=0
+alter ibreak_a acmag=1
+alter vbreak_r acmag=0
+alter ibreak_r acmag=1
+ac dec 40 1 1g
+let ti_a = i(vbreak_a) / (1 - i(vbreak_a))
+let ti_r = i(vbreak_r) / (1 - i(vbreak_r))
+
+* loop gain, (Tv Ti - 1) / (Tv + Ti + 2)
+let t_a = (ac1.tv_a * ti_a - 1) / (ac1.tv_a + ti_a + 2)
+let t_r = (ac1.tv_r * ti_r - 1) / (ac1.tv_r + ti_r + 2)
+let t_a_db = db(t_a)
+let t_r_db = db(t_r)
+let t_a_deg = 180 / pi * cph(t_a)
+let t_r_deg = 180 / pi * cph(t_r)
+
+meas ac loop_gain_amplify_db find t_a_db at=10
+meas ac loop_gain_reset_db find t_r_db at=10
+meas ac ugf_a when t_a_db=0
+meas ac ugf_r when t_r_db=0
+meas ac phase_a find t_a_deg when t_a_db=0
+meas ac phase_r find t_r_deg when t_r_db=0
+
+let ugf_amplify = ugf_a / 1e6
+let ugf_reset = ugf_r / 1e6
+let pm_amplify = 180 + phase_a
+let pm_reset = 180 + phase_r
+echo "ugf_amplify_mhz = $&ugf_amplify"
+echo "ugf_reset_mhz = $&ugf_reset"
+echo "pm_amplify_deg = $&pm_amplify"
+echo "pm_reset_deg = $&pm_reset"
+.endc
+
+.end

@@ -1,0 +1,131 @@
+"""Power bench: the converter in auto mode with the synthesised control netlist in the loop."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from benches.converter import (FRAME_CLOCKS, ROOT, Corner, SimulationError, Timing, converter_job,
+                               converter_results, run_deck)
+
+LEVELS = (0.06, 0.5)  # one frame at each gain
+CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
+LIBERTY = CELLS / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+
+SYNTHESIS = """read_verilog -sv {source}
+synth -top pumrange_control -flatten
+dfflibmap -liberty {liberty}
+abc -liberty {liberty}
+opt_clean
+write_verilog -noattr -noexpr {netlist}
+"""
+
+# The wrapper keeps the control's port order and dumps the netlist's activity for OpenSTA.
+WRAPPER = """`timescale 1ns / 1ps
+module power_top (clk, rst_n, mode, rdec, cdec, trk, bps, rst8, amp8, selamp, rramp, rwin, cwin, range, code, done);
+  input clk, rst_n, rdec, cdec;
+  input [1:0] mode;
+  output trk, bps, rst8, amp8, selamp, rramp, rwin, cwin, range, done;
+  output [5:0] code;
+  pumrange_control control (.clk(clk), .rst_n(rst_n), .mode(mode), .rdec(rdec), .cdec(cdec), .trk(trk),
+    .bps(bps), .rst8(rst8), .amp8(amp8), .selamp(selamp), .rramp(rramp), .rwin(rwin), .cwin(cwin),
+    .range(range), .code(code), .done(done));
+  initial begin
+    $dumpfile("logic.vcd");
+    $dumpvars(0, control);
+    $dumpoff;
+    #START $dumpon;
+    #LENGTH $dumpoff;
+  end
+endmodule
+"""
+
+STA = """read_liberty {liberty}
+read_verilog {netlist}
+link_design pumrange_control
+create_clock -name clk -period 125 [get_ports clk]
+read_vcd -scope power_top/control logic.vcd
+report_activity_annotation
+report_power
+"""
+
+
+def run(command, folder, name):
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, env={**os.environ, "TMPDIR": "/tmp"})
+    (Path(folder) / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SimulationError(f"{name} failed: {(result.stdout + result.stderr).strip()[-300:]}")
+    return result.stdout
+
+
+def gate_netlist(folder, start, stop):
+    netlist = folder / "pumrange_control_gates.v"
+    (folder / "synth.ys").write_text(SYNTHESIS.format(source=ROOT / "rtl" / "pumrange_control.sv",
+                                                       liberty=LIBERTY, netlist=netlist))
+    run(["yosys", "-q", "synth.ys"], folder, "synth")
+    wrapper = WRAPPER.replace("START", f"{start * 1e9:.3f}").replace("LENGTH", f"{(stop - start) * 1e9:.3f}")
+    (folder / "power_top.v").write_text(wrapper)
+    target = folder / "power_top"
+    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0.1", "-o", str(target), "power_top.v", str(netlist),
+         str(CELLS / "verilog" / "primitives.v"), str(CELLS / "verilog" / "sky130_fd_sc_hd.v")], folder, "iverilog")
+    return netlist, target
+
+
+def average(waves, name, start, stop):
+    times, values = waves["time"], waves[name]
+    total = 0.0
+    for index in range(1, len(times)):
+        t0, t1 = max(times[index - 1], start), min(times[index], stop)
+        if t1 > t0:
+            total += 0.5 * (values[index - 1] + values[index]) * (t1 - t0)
+    if times[0] > start or times[-1] < stop:
+        raise SimulationError(f"{name} does not cover the measured frames")
+    return total / (stop - start)
+
+
+def logic_power(folder, netlist):
+    (folder / "power.tcl").write_text(STA.format(liberty=LIBERTY, netlist=netlist))
+    output = run(["sta", "-no_splash", "-exit", "power.tcl"], folder, "sta")
+    unannotated = None
+    for line in output.splitlines():
+        words = line.split()
+        if words[:1] == ["unannotated"]:
+            unannotated = int(words[1])
+        if words[:1] == ["Total"] and len(words) == 6:
+            return float(words[4]), unannotated
+    raise SimulationError("OpenSTA printed no total power")
+
+
+def main():
+    corner = Corner.from_environment()
+    folder = corner.folder
+    timing = Timing.settled()
+    start, stop = timing.frame_edge(0, 0), timing.frame_edge(len(LEVELS) - 1, FRAME_CLOCKS)
+
+    netlist, target = gate_netlist(folder, start, stop)
+    waves = run_deck(*converter_job(corner, list(LEVELS), "auto", "power", target,
+                                    probes=["i(vsupply)", "i(vreference)", "v(ibias)"], stop=stop + 20e-9))
+
+    results = converter_results(corner, waves, list(LEVELS))
+    supply = -average(waves, "i(vsupply)", start, stop) * corner.vdd
+    reference = -average(waves, "i(vreference)", start, stop) * corner.vref
+    bias = average(waves, "v(ibias)", start, stop) * corner.ibias
+    logic, unannotated = logic_power(folder, netlist)
+    if unannotated:
+        raise SimulationError(f"{unannotated} logic pins have no simulated activity")
+
+    print(f"analog_vdd_uw = {supply * 1e6:.3f}")
+    print(f"vref_uw = {reference * 1e6:.3f}")
+    print(f"ibias_uw = {bias * 1e6:.3f}")
+    print(f"logic_opensta_uw = {logic * 1e6:.3f}")
+    print(f"power_uw = {(supply + reference + bias + logic) * 1e6:.3f}")
+    for level, (range_bit, code) in zip(LEVELS, results):
+        print(f"code_{round(level * 1e3)}mv = {code}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ValueError) as error:
+        print(f"power: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,96 @@
+ramp comparator kickback and trip offset
+
+.include spice/drivers.spice
+
+.param level=0.5
+
+* SUPPLY AND BIAS
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+iib vdd ibias {ibias}
+xbias ibias vbn vbp vbnc vbpc vdd vss bias
+
+* EVALUATE CLOCK
+* eval rises on the falling clk edge at 62.5 ns and falls on the next rising edge
+veval eval_in 0 pulse(0 {vdd} 62.5n 1n 1n 61.5n 125n)
+xdeval eval_in eval eval_b vdd vss switch_driver
+
+* SIGNAL SIDE
+* held sample of 1 pF behind the mux, about 3 kOhm, with the mux junctions on sig
+vlevel level_src 0 {level}
+rhold level_src held 1meg
+chold held 0 1p
+rmux held sig 3k
+cmux sig 0 30f
+
+* RAMP SIDE
+* 3.2 pF ramp node: 20 mV below sig to 5 us, 20 mV above to 10 us, then from
+* 15 mV below to 15 mV above at about 0.19 mV a clock
+vramp ramp_src 0 pwl(0 {level-0.02} 5u {level-0.02} 5.05u {level+0.02} 10u {level+0.02}
++ 10.05u {level-0.015} 12u {level-0.015} 32u {level+0.015})
+rramp ramp_src ramp 100k
+cramp ramp 0 3.2p
+
+xcmp sig ramp eval cdec vbn vbp vdd vss ramp_comparator
+cnext cdec 0 5f
+
+.control
+set num_threads=1
+save v(sig) v(ramp) v(cdec) v(held)
+let kick_sig = 0
+let kick_ramp = 0
+let point = 0
+foreach lvl 0.05 0.5 1.0
+  alterparam level = $lvl
+  reset
+  tran 0.2n 34u
+
+  * kick over one evaluation with cdec steady low (4.0625 us) and high (9.0625 us)
+  foreach tedge 4.0625e-6 9.0625e-6
+    let tb = $tedge - 1e-9
+    let te = $tedge + 124e-9
+    meas tran sbase find v(sig) at=$&tb
+    meas tran smax max v(sig) from=$&tb to=$&te
+    meas tran smin min v(sig) from=$&tb to=$&te
+    meas tran rbase find v(ramp) at=$&tb
+    meas tran rmax max v(ramp) from=$&tb to=$&te
+    meas tran rmin min v(ramp) from=$&tb to=$&te
+    let ks = 1000*abs(smax - sbase)
+    if 1000*abs(sbase - smin) > ks
+      let ks = 1000*abs(sbase - smin)
+    end
+    let kr = 1000*abs(rmax - rbase)
+    if 1000*abs(rbase - rmin) > kr
+      let kr = 1000*abs(rbase - rmin)
+    end
+    if ks > kick_sig
+      let kick_sig = ks
+    end
+    if kr > kick_ramp
+      let kick_ramp = kr
+    end
+  end
+
+  * trip: first rise of cdec on the slow ramp, read at the evaluation edge before it
+  let half = v(vdd)[0]/2
+  meas tran ttrip when v(cdec)=$&half rise=1 from=12.1u
+  let tedge = 62.5e-9 + 125e-9*floor((ttrip - 62.5e-9)/125e-9)
+  let tread = tedge - 1e-9
+  meas tran rtrip find v(ramp) at=$&tread
+  meas tran strip find v(sig) at=$&tread
+  let offset_mv = 1000*(rtrip - strip)
+  if point = 0
+    echo "offset_50mv_mv = $&offset_mv"
+  end
+  if point = 1
+    echo "offset_500mv_mv = $&offset_mv"
+  end
+  if point = 2
+    echo "offset_1000mv_mv = $&offset_mv"
+  end
+  let point = point + 1
+end
+echo "kick_sig_mv = $&kick_sig"
+echo "kick_ramp_mv = $&kick_ramp"
+.endc
+.end

@@ -1,0 +1,56 @@
+gain-8 stage settling of a 0.8 V output step
+
+.include spice/gain8.spice
+.include spice/drivers.spice
+
+.param tclk=125n
+
+* SUPPLY AND BIAS
+vsupply vdd 0 {vdd}
+iref vdd ibias {ibias}
+xbias ibias vbn vbp vbnc vbpc vdd 0 bias
+
+* 0.2 V TAP
+* Stands in for the divider until spice/divider.spice exists: vref/6 behind the tap's
+* Thevenin resistance (5 x 25 / 30 units of 16 kOhm) and its 3.7 pF of decoupling.
+vtap tap_source 0 {vref/6}
+rtap tap_source tap200 60k
+ctap tap200 0 3.7p
+
+* SWITCH CONTROLS
+* One frame whose amplify phase runs 30 us past edge 50 to give the final value.
+vrst rst_source 0 pwl(0 {vdd} {16*tclk} {vdd} {16*tclk+1n} 0)
+rrst rst_source rst_in 100
+xdrive_rst rst_in rst rst_b vdd 0 switch_driver
+
+vsmp smp_source 0 pwl(0 {vdd} {16.5*tclk} {vdd} {16.5*tclk+1n} 0)
+rsmp smp_source smp_in 100
+xdrive_smp smp_in smp smp_b vdd 0 switch_driver
+
+vamp amp_source 0 pwl(0 0 {18*tclk} 0 {18*tclk+1n} {vdd})
+ramp amp_source amp_in 100
+xdrive_amp amp_in amp amp_b vdd 0 switch_driver
+
+* INPUT
+vin vin_source 0 100m
+rin vin_source vin 1k
+
+* STAGE
+xdut vin tap200 out out rst rst_b smp smp_b amp amp_b vbn vbp vbnc vbpc vdd 0 gain8
+cload out 0 60f
+
+.control
+set num_threads=1
+save v(out)
+tran 2n 36.25u
+
+* edges 18 and 50, then 30 us later
+meas tran out_start find v(out) at=2.25u
+meas tran out_end find v(out) at=6.25u
+meas tran out_final find v(out) at=36.25u
+
+let error = 100 * abs(out_end - out_final) / abs(out_final - out_start)
+echo "error_pct = $&error"
+.endc
+
+.end

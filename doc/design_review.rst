@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who read only the specification and the plan. Each
+finding below is a failing case worked by hand, with the fix that went into the plan and the bench or run
+that covers it. The second group came from a later reading of the plan and the specification; nothing in
+it had been simulated when it was raised.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A PMOS StrongARM sized for 3 mV rms kicks 14 to 62 fC into the floating held node (about 1.1 pF),
+       13 to 56 mV, while the decoupled tap barely moves, so a 60 mV input can land above the threshold.
+     - serious
+     - A second, identical track-and-hold samples the 80 mV tap at the same instants, so kickback and gate
+       injection are common to both inputs.
+     - threshold bench (rows range_threshold, range_threshold_mismatch), which prints the kick on each input
+   * - R2
+     - The ramp comparator kicks the mux node (about 0.2 pF behind a gate) by 36 to 60 mV, and the amount
+       depends on the level and on the source behind the mux, so one offset in the model cannot follow it.
+     - serious
+     - Static preamplifier with complementary input pairs ahead of the latch; the model takes the trip
+       point through the real mux from the real held and amp sources at several levels for each gain.
+     - ramp_comparator bench (project rows on kick and trip offset at ss_cold), convert bench trip runs,
+       rows convert_code_tt and convert_code
+   * - R3
+     - A ramp of ibias into a MIM capacitor moves by 12% with the capacitor corner, so gain 1 clips at
+       0.70 V at ss_cold and gain 8 saturates below the threshold's upper end.
+     - serious
+     - Switched-capacitor ramp reference, step 0.2 V x 200 fF / 3.2 pF at every corner, pedestal exactly 16
+       counts from the same tap.
+     - ramp_reference bench (rows ramp_reference_startup, ramp_reference_stability, and the step it
+       prints); conversions near the range edges are still to be reported (pending list)
+   * - R4
+     - The transmission gate injects onto the top-plate-read hold capacitor whatever the bottom switch did.
+     - minor
+     - Small complementary gate with half-size dummies, and the replica of R1 at the threshold.
+     - threshold bench; the injection at 0, 80 mV and 0.8 V is still to be printed by a track-and-hold
+       bench (pending list)
+   * - R5
+     - A large tap decoupling capacitor still settling after power-up is multiplied by eight at the
+       stage output.
+     - minor
+     - At most 3.7 pF on the 0.2 V tap, settled within one track.
+     - convert bench, which starts from power-up and counts the first conversion
+   * - R6
+     - Every femtofarad of layout coupling onto the summing node is 1% of gain.
+     - minor
+     - Shielded fb and summing node, at most 0.3 fF to a switched net, gain taken from the extraction.
+     - stage_gain on the extracted gain8, not built yet (pending list)
+   * - R7
+     - A 1 mV error on the 80 mV tap needs res_high_po units at least 0.69 um wide.
+     - minor
+     - Units 1 um wide.
+     - threshold bench at 20 mismatch samples (row range_threshold_mismatch)
+   * - R8
+     - kT/C, the OTA and the preamplifier give 0.13 to 0.17 LSB rms at gain 8, not 0.1.
+     - minor
+     - Budget 0.15 LSB.
+     - noise_gain8 from .noise in the model bench, not built yet (pending list)
+   * - R9
+     - The sign-off is 60 to 90 CPU minutes, which fits 30 minutes only spread over the cores.
+     - minor
+     - signoff runs its simulations in parallel.
+     - CI wall time, recorded in the README
+   * - R10
+     - A minimum-length NMOS reset switch with 0.8 V across it leaks tens of pA at ff_hot, several LSB over
+       the 14 us from sample to the last count.
+     - minor
+     - T-switch reset with its middle node on the 0.2 V tap, long channels on the switches of held and
+       held_tap.
+     - hold bench at ff_hot (project rows hold_amp_drift and hold_held_drift)
+   * - R11
+     - A forced gain 8 at 0.8 V drives the summing node to about -0.34 V, which forward-biases the switch
+       junctions at 100 C; the next frame must not inherit it.
+     - minor
+     - The next track's reset restores the summing node, and the mux rests on held in track.
+     - convert bench, which reports a forced gain 8 at 0.8 V followed by 60 mV at every corner
+   * - R12
+     - With two counts of decision latency gain 8 clips at code 62 (96.9 mV) while the threshold may sit
+       at 95 mV.
+     - minor
+     - The ramp comparator evaluates on the falling edge and the counter takes the decision on the next
+       rising edge, one count of latency.
+     - convert bench, which prints the latency it removes and a forced gain 8 at 95 mV
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The rising clock edge that captures cdec also precharges the ramp StrongARM. If the latch clears its
+       outputs before the clock reaches the counter, the counter misses the trip and runs to 80, or with
+       skew between flip-flops stops on a random code. Neither the co-simulated RTL nor the flow's timing
+       analysis sees it.
+     - serious
+     - An SR latch on the ramp comparator's outputs holds cdec until the next evaluation, and the control
+       ignores cdec before edge 51, when it still holds the previous frame's trip.
+     - ramp_comparator bench (project row ramp_decision_held), convert bench

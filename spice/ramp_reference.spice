@@ -1,0 +1,75 @@
+* RAMP REFERENCE
+.subckt ramp_reference tap200 ph1 ph1_b ph2 ph2_b vgate vcas vbn vbp vbnc vbpc vdd vss
+
+* CASCODED SOURCE
+* copy of the ramp source, 32 um2 for matching, near 0.3 V drain headroom at 0.32 uA
+xp_src src vgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* wide so its gate-source voltage leaves about 0.35 V across xp_src
+xp_cas x vcas src vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* cascode gate
+* 0.25 uA from a quarter of the bias unit into a 1/16-density diode, like vbpc
+xn_cas vcas vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xp_cd vcas vcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* reservoir on x
+* The servo holds the mean of x, while the charge taken is set by x at the end of each
+* phase. 2 pF keeps that difference to 2.4% of the step and the loop pole above 100 kHz.
+xc_x x vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+
+* SWITCHED CAPACITORS
+* 100 fF units, top plate switched
+xc_a a vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xc_b b vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+
+* minimum switches, under 1 ns against 100 fF, and the least channel charge on a and b
+xn_ax x ph1 a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn_ag a ph2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn_bx x ph2 b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn_bg b ph1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* SERVO AMPLIFIER
+* Folded cascode with an lvt pmos pair at the 0.2 V common mode. The currents are kept
+* near 40 nA so that the loop crosses over below the x pole with a 2.5 pF compensation.
+
+* tail, about 45 nA
+xp_tail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* 16 um2 pair for about 1.5 mV offset, weak inversion
+xp_inx fold_x x tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp_intap fold_t tap200 tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Fold sinks of about 37 nA, above half the tail and below all of it, so fold_x rises
+* only when the x input takes the whole tail.
+xn_skx fold_x vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn_skt fold_t vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* long cascodes hold the fold nodes near 0.25 V, under the pair's drain limit at ff_hot
+xn_fcx mir vbnc fold_x vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn_fct vgate vbnc fold_t vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* pmos mirror
+* Small gates, so that mir recovers in about 2 us after it has been pulled to vdd at
+* power-up. Larger ones held the mirror off for 10 us and overshot the current by 30%.
+xp_mx mtop_x mir vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp_mt mtop_t mir vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp_mcx mir vbpc mtop_x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp_mct vgate vbpc mtop_t vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* START-UP
+* fold_x rises only while x is far below the tap. xn_pre then lifts x, so the loop does
+* not wait for the source to fill 2 pF, and xn_boost pulls vgate toward x far faster
+* than the fold current can. Both have their source on x, so at balance they sit near
+* zero gate-source voltage and leak nothing that matters at ff_hot.
+xn_pre vdd fold_x x vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn_boost vgate fold_x x vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* COMPENSATION
+* 2.5 pF: under 8% overshoot on the tap step at ss_cold, where the loop gain is highest.
+* It is returned to vbp, so vgate starts from the mirrored bias at power-up.
+xc_comp vgate vbp sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
+
+cw_x x vss 5f
+cw_vgate vgate vss 8f
+cw_vcas vcas vss 4f
+.ends ramp_reference
