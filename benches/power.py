@@ -30,12 +30,10 @@ module power_top (clk, rst_n, mode, rdec, cdec, trk, bps, rst8, amp8, selamp, rr
   pumrange_control control (.clk(clk), .rst_n(rst_n), .mode(mode), .rdec(rdec), .cdec(cdec), .trk(trk),
     .bps(bps), .rst8(rst8), .amp8(amp8), .selamp(selamp), .rramp(rramp), .rwin(rwin), .cwin(cwin),
     .range(range), .code(code), .done(done));
+  // OpenSTA reads no $dumpoff, so the dump starts with the measured frames and runs to the end.
   initial begin
     $dumpfile("logic.vcd");
-    $dumpvars(0, control);
-    $dumpoff;
-    #START $dumpon;
-    #LENGTH $dumpoff;
+    #START $dumpvars(0, control);
   end
 endmodule
 """
@@ -58,12 +56,12 @@ def run(command, folder, name):
     return result.stdout
 
 
-def gate_netlist(folder, start, stop):
+def gate_netlist(folder, start):
     netlist = folder / "pumrange_control_gates.v"
     (folder / "synth.ys").write_text(SYNTHESIS.format(source=ROOT / "rtl" / "pumrange_control.sv",
                                                        liberty=LIBERTY, netlist=netlist))
     run(["yosys", "-q", "synth.ys"], folder, "synth")
-    wrapper = WRAPPER.replace("START", f"{start * 1e9:.3f}").replace("LENGTH", f"{(stop - start) * 1e9:.3f}")
+    wrapper = WRAPPER.replace("START", f"{start * 1e9:.3f}")
     (folder / "power_top.v").write_text(wrapper)
     target = folder / "power_top"
     run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0.1", "-o", str(target), "power_top.v", str(netlist),
@@ -102,7 +100,7 @@ def main():
     timing = Timing.settled()
     start, stop = timing.frame_edge(0, 0), timing.frame_edge(len(LEVELS) - 1, FRAME_CLOCKS)
 
-    netlist, target = gate_netlist(folder, start, stop)
+    netlist, target = gate_netlist(folder, start)
     waves = run_deck(*converter_job(corner, list(LEVELS), "auto", "power", target,
                                     probes=["i(vsupply)", "i(vreference)", "v(ibias)"], stop=stop + 20e-9))
 

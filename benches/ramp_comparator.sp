@@ -39,6 +39,7 @@ set num_threads=1
 save v(sig) v(ramp) v(cdec) v(held)
 let kick_sig = 0
 let kick_ramp = 0
+let droop = 0
 let point = 0
 foreach lvl 0.05 0.5 1.0
   alterparam level = $lvl
@@ -71,6 +72,20 @@ foreach lvl 0.05 0.5 1.0
     end
   end
 
+  * decision held through each precharge, low before 5 us and high after
+  * The counter takes cdec on the rising edge that precharges the latch, so cdec must not move there.
+  let vdd_now = v(vdd)[0]
+  meas tran low_peak max v(cdec) from=0.3u to=4.9u
+  meas tran high_dip min v(cdec) from=6u to=9.9u
+  let dl = 100*low_peak/vdd_now
+  let dh = 100*(vdd_now - high_dip)/vdd_now
+  if dl > droop
+    let droop = dl
+  end
+  if dh > droop
+    let droop = dh
+  end
+
   * trip: first rise of cdec on the slow ramp, read at the evaluation edge before it
   let half = v(vdd)[0]/2
   meas tran ttrip when v(cdec)=$&half rise=1 from=12.1u
@@ -92,5 +107,6 @@ foreach lvl 0.05 0.5 1.0
 end
 echo "kick_sig_mv = $&kick_sig"
 echo "kick_ramp_mv = $&kick_ramp"
+echo "decision_droop_pct = $&droop"
 .endc
 .end

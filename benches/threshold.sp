@@ -41,7 +41,14 @@ xth_tap tap80 held_tap trk trk_b bps bps_b vdd vss track_hold
 
 * mux on held, amp held at the 0.2 V reset level of the gain-8 stage
 xmux held tap200 mux_out sh sh_b sa sa_b vdd vss mux
-cramp_in mux_out vss 30f
+
+* ramp comparator behind the mux, idle with the ramp at ground as in track
+iref vdd ibias {ibias}
+xbias ibias vbn vbp vbnc vbpc vdd vss bias
+vcmp_eval cmp_eval vss 0
+xramp_cmp mux_out ramp_gnd cmp_eval cdec vbn vbp vdd vss ramp_comparator
+cramp ramp_gnd vss 3.2p
+rramp ramp_gnd vss 1k
 
 * DECISION
 xcmp held held_tap eval rdec vdd vss range_comparator

@@ -70,5 +70,9 @@ cw_na na vss 3f
 cw_nb nb vss 3f
 cw_o1 o1 vss 2f
 cw_o2 o2 vss 2f
+cw_set set vss 1f
+cw_rst rst vss 1f
+cw_q q vss 2f
+cw_qb qb vss 2f
 cw_eval eval vss 5f
 .ends ramp_comparator
