@@ -26,3 +26,22 @@ Each failure met while building pumrange, with its cause and the fix.
 - Injection on `held` ran from -0.5 to +0.8 mV with the input level, with +0.7 mV from the bottom-plate switch. A dummy on the bottom switch and a longer NMOS dummy (0.42/1.4, because the bottom plate floats when the gate opens and more than half the channel charge lands on `held`) bring it under 1 mV at 0, 80 mV and 0.8 V.
 - The 0.2 V tap with 3 pF of decoupling left 84 uV unsettled after one track at ss_cold. Two 1 pF units leave 2 uV.
 - The divider draws 2.83 uA with low resistors (ff_hot), over its 2.5 uA budget. No limit of the specification rests on it, and the power row has room, so it stands.
+
+## Ramp reference and ramp
+
+- Start-up was slew-limited at first. About 20 nA of fold current into 2 pF moved `vgate` at roughly 10 mV/us. A start-up path now acts while `x` is far below the tap: `fold_x` lifts `x` and pulls `vgate` toward it, through two devices with their sources on `x`, so at balance they sit near zero gate-source voltage.
+- The first pull device had its source on ground and leaked about 10 nA at ff_hot, because `fold_x` sits near threshold. That gave a 4.8 mV servo offset and a +2.4% step. Moving its source to `x` fixed it.
+- Large mirror gates (w=1 l=20) held the servo mirror off for about 10 us after power-up, which gave a 30% current overshoot and a 19 us start-up. w=0.42 l=4 recovers in about 2 us.
+- The reference overshot by 13% at ss_cold on the tap step with 2 pF of compensation. 2.5 pF holds it under 4% at every corner.
+- The step is 12.73 to 12.77 mV at every corner, 1.9% above 12.5 mV, from the ripple on `x` and the parasitics of the ramp node. It is a fixed ratio, and the model takes the measured ramp at each evaluation.
+- The compensation capacitor returns to `vbp` so that `vgate` starts near the mirrored bias. `vbp` also biases the OTA and the comparator preamplifier, and the clock ripple it now carries has not been measured (pending list).
+
+## Ramp comparator
+
+- The comparator had a 2 to 3 mV systematic trip offset that favoured its last decision, because a NAND latch loaded the StrongARM outputs with a state-dependent capacitance. Inverters now isolate the StrongARM from a NOR latch.
+- The kick on `sig` was 2.8 mV from the fast precharge and evaluate edges coupling through the StrongARM input overlap and then through the preamplifier's overlap. A weak tail, long precharge devices and a narrower, longer latch input pair bring it to 1.0 to 1.1 mV at tt and ss_cold, but it is 1.46 mV at ff_hot, over the 1.25 mV budget (pending list).
+- At ff_hot the latch once flipped for a single time point with no set input, a false trip at -4.7 mV, because its nodes had no capacitance. Wire loads of 1 to 2 fF on the latch nodes removed it.
+
+## Model and convert bench
+
+- The first trip runs took the comparator's trip point on a slow bench ramp (0.5 mV a clock), which is not the slope the comparator sees in the converter. They now use a bench sawtooth at the real 12.5 mV a clock around each evaluation, whose level at the evaluation advances by 0.5 mV a clock.
