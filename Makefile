@@ -21,7 +21,7 @@ $(BUILD)/rtl/pumrange_control: rtl/pumrange_control.sv
 
 # MAIN JOB
 convert: setup rtl
-	$(PYTHON) -m benches.convert --corner tt
+	PATH="$(CURDIR)/.venv/bin:$$PATH" signoff sim signoff/pumrange.toml convert --corner tt
 
 # SIGN-OFF AND TESTS
 signoff: setup rtl
