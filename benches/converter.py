@@ -181,8 +181,12 @@ def read_waveforms(path):
         words = line.split()
         if len(words) != len(names):
             raise SimulationError(f"{path}: unparsed line {line!r}")
-        for name, word in zip(names, words):
-            columns[name].append(float(word))
+        try:
+            values = [float(word) for word in words]
+        except ValueError as error:
+            raise SimulationError(f"{path}: unparsed line {line!r}") from error
+        for name, value in zip(names, values):
+            columns[name].append(value)
     return columns
 
 
@@ -223,14 +227,22 @@ def logic_level(value, vdd):
     raise SimulationError(f"logic level {value} V is neither 0 nor 1")
 
 
+def decode_levels(levels, vdd):
+    """Range and code from the seven output levels, range first and the code's MSB next."""
+    if len(levels) != 7:
+        raise SimulationError(f"expected 7 output levels, got {len(levels)}")
+    bits = [logic_level(level, vdd) for level in levels]
+    code = 0
+    for bit in bits[1:]:
+        code = 2 * code + bit
+    return bits[0], code
+
+
 def frame_result(waves, timing, frame, vdd):
     """Range and code that the control registered at the output edge of a frame."""
     time = timing.output_time(frame)
-    range_bit = logic_level(value_at(waves, "v(range)", time), vdd)
-    code = 0
-    for bit in range(5, -1, -1):
-        code = 2 * code + logic_level(value_at(waves, f"v(code{bit})", time), vdd)
-    return range_bit, code
+    names = ["v(range)"] + [f"v(code{bit})" for bit in range(5, -1, -1)]
+    return decode_levels([value_at(waves, name, time) for name in names], vdd)
 
 
 # CONVERTER

@@ -1,0 +1,122 @@
+import math
+
+import pytest
+
+from benches.convert import line_fit, trip_offset, evaluations
+from benches.converter import (CLOCK_PERIOD, RAMP_COUNTS, RAMP_EDGE, SimulationError, Timing, decode_levels,
+                               logic_level, read_waveforms, rising_crossings, value_at)
+from benches.power import average
+
+VDD = 1.8
+
+
+# INTERPOLATION AND CROSSINGS
+def test_value_at_interpolates():
+    data = {"time": [0.0, 1.0, 2.0], "v(a)": [0.0, 2.0, 6.0]}
+    assert value_at(data, "v(a)", 0.5) == 1.0
+    assert value_at(data, "v(a)", 1.5) == 4.0
+
+
+def test_value_outside_run_fails():
+    data = {"time": [0.0, 1.0], "v(a)": [0.0, 1.0]}
+    with pytest.raises(SimulationError):
+        value_at(data, "v(a)", 2.0)
+
+
+def test_rising_crossings_only_rising():
+    data = {"time": [0, 1, 2, 3, 4, 5], "v(a)": [0, 2, 0, 0, 2, 2]}
+    assert rising_crossings(data, "v(a)", 1.0, 0, 5) == [0.5, 3.5]
+
+
+# LOGIC LEVELS
+def test_logic_level_both_ways_and_between():
+    assert logic_level(1.7, VDD) == 1
+    assert logic_level(0.1, VDD) == 0
+    with pytest.raises(SimulationError):
+        logic_level(0.9, VDD)
+
+
+def test_decode_levels_msb_first():
+    assert decode_levels([VDD, VDD, 0, 0, 0, 0, VDD], VDD) == (1, 0b100001)
+    assert decode_levels([0, VDD, 0, 0, 0, 0, 0], VDD) == (0, 32)
+
+
+# FITS AND AVERAGES
+def test_line_fit_known_answer():
+    gain, pedestal = line_fit([(0.01, 0.28), (0.05, 0.60), (0.1, 1.0)])
+    assert math.isclose(gain, 8.0) and math.isclose(pedestal, 0.2)
+    gain, pedestal = line_fit([(0.1, 1.0), (0.01, 0.28)])
+    assert math.isclose(gain, 8.0) and math.isclose(pedestal, 0.2)
+
+
+def test_average_of_a_step():
+    data = {"time": [0.0, 1.0, 1.0, 2.0], "i(v)": [1.0, 1.0, 3.0, 3.0]}
+    assert math.isclose(average(data, "i(v)", 0.0, 2.0), 2.0)
+    assert math.isclose(average(data, "i(v)", 1.0, 2.0), 3.0)
+    with pytest.raises(SimulationError):
+        average(data, "i(v)", 0.0, 3.0)
+
+
+# TRIP POINT
+def ramp_run(trip_at, signal=0.5, step=0.0125):
+    """A run whose evaluations come every clock, with cdec rising after evaluation `trip_at`."""
+    timing = Timing.settled()
+    start = timing.frame_edge(0, RAMP_EDGE)
+    times, ceval, cdec, ramp, sig = [], [], [], [], []
+    for count in range(RAMP_COUNTS + 1):
+        rise = start + count * CLOCK_PERIOD
+        for offset, level in ((0.0, 0.0), (CLOCK_PERIOD / 2, 0.0), (CLOCK_PERIOD / 2 + 1e-9, VDD),
+                              (CLOCK_PERIOD - 1e-9, VDD)):
+            time = rise + offset
+            times.append(time)
+            ceval.append(level if count < RAMP_COUNTS else 0.0)
+            cdec.append(VDD if count >= trip_at and offset > CLOCK_PERIOD / 2 else (VDD if count > trip_at else 0.0))
+            ramp.append((time - start) / CLOCK_PERIOD * step)
+            sig.append(signal)
+    return timing, {"time": times, "v(ceval)": ceval, "v(cdec)": cdec, "v(ramp)": ramp, "v(sig)": sig}
+
+
+def test_trip_offset_known_answer():
+    timing, data = ramp_run(trip_at=40)
+    signal, offset = trip_offset(data, timing, VDD)
+    assert signal == 0.5
+    expected = (40.5 * CLOCK_PERIOD + 0.5e-9) / CLOCK_PERIOD * 0.0125 - 0.5
+    assert abs(offset - expected) < 1e-4
+
+
+def test_later_trip_gives_larger_offset():
+    timing, early = ramp_run(trip_at=30)
+    _, late = ramp_run(trip_at=50)
+    assert trip_offset(late, timing, VDD)[1] > trip_offset(early, timing, VDD)[1]
+
+
+def test_no_trip_fails():
+    timing, data = ramp_run(trip_at=RAMP_COUNTS + 5)
+    with pytest.raises(SimulationError):
+        trip_offset(data, timing, VDD)
+
+
+def test_missing_evaluations_fail():
+    timing, data = ramp_run(trip_at=40)
+    data["v(ceval)"] = [0.0] * len(data["time"])
+    with pytest.raises(SimulationError):
+        evaluations(data, timing, VDD)
+
+
+# WAVEFORM FILES
+def test_read_waveforms(tmp_path):
+    path = tmp_path / "run.data"
+    path.write_text(" time v(a)\n 0 1\n 1e-9 2\n")
+    assert read_waveforms(path) == {"time": [0.0, 1e-9], "v(a)": [1.0, 2.0]}
+
+
+def test_garbled_or_missing_waveforms_fail(tmp_path):
+    path = tmp_path / "run.data"
+    path.write_text(" time v(a)\n 0 1\n 1e-9\n")
+    with pytest.raises(SimulationError):
+        read_waveforms(path)
+    path.write_text(" time v(a)\n 0 x\n 1 2\n")
+    with pytest.raises(SimulationError):
+        read_waveforms(path)
+    with pytest.raises(SimulationError):
+        read_waveforms(tmp_path / "absent.data")

@@ -1,6 +1,6 @@
 # Design notes
 
-Each failure met while building pumrange, with its cause and the fix.
+Each failure met while building pumrange, with its cause and the fix. A figure here that names no bench comes from an exploratory plain ngspice run of the block, at tt unless a corner is named; those runs are not kept in the project. The figures of record are in the README, each with its bench and corner.
 
 ## Control logic
 
