@@ -28,7 +28,7 @@ The ramp current is set by a switched-capacitor loop rather than by the bias cur
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/pumrange.toml` on this machine (8 cores), on the schematic netlists with estimated wire loads. No block is drawn yet, so no figure is from an extracted layout. "Worst" is the worst corner of tt, ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 100 C); mismatch runs have 20 fixed-seed samples at tt.
+Every figure below comes from the `signoff run signoff/pumrange.toml` inside one `.ci/run` on a clean clone (8 cores), on the schematic netlists with estimated wire loads. No block is drawn yet, so no figure is from an extracted layout. "Worst" is the worst corner of tt, ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 100 C); mismatch runs have 20 fixed-seed samples at tt.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
@@ -105,7 +105,7 @@ Both commands install what they need (a Python environment in `.venv`) on a fres
 
 The project needs the `signoff` command, which judges every row of the specification on the benches here. Only a last line of SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN, not signed off, because the items in `signoff/pending` are not met or not built yet. Each row there gives its reason.
 
-The sign-off run behind the tables took 34.5 minutes of wall time (251 CPU minutes) on 8 cores. Its longest bench is the convert bench, which runs seven block simulations and four converter runs at each corner.
+`.ci/run` on a clean clone with an empty HOME took 27.8 minutes of wall time (202 CPU minutes) on 8 cores and ended SIGNOFF OPEN, then 29 passed in the project's own tests. The tables above are the figures of that run. Its longest bench is the convert bench, which runs seven block simulations and four converter runs at each corner.
 
 ## Repository
 
