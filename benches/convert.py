@@ -54,6 +54,10 @@ def evaluations(waves, timing, vdd):
     return times
 
 
+def ramp_at_evaluations(waves, timing, vdd):
+    return [value_at(waves, "v(ramp)", time) for time in evaluations(waves, timing, vdd)]
+
+
 # TRIP RUNS
 def sawtooth_ramp(timing, low):
     """Bench ramp at the real slope around each evaluation, whose level there rises by a small step a clock.
@@ -110,7 +114,7 @@ def block_figures(corner, vvp):
 
     ramp_waves, held_waves, stage_waves = waves[0], waves[1:4], waves[4:]
     ramp_timing = Timing.settled()
-    ramp = [value_at(ramp_waves, "v(ramp)", t) for t in evaluations(ramp_waves, ramp_timing, corner.vdd)]
+    ramp = ramp_at_evaluations(ramp_waves, ramp_timing, corner.vdd)
 
     trip_timing = Timing.settled(TRIP_SETTLE)
     before_ramp = trip_timing.frame_edge(0, RAMP_EDGE) - 5e-9
