@@ -1,7 +1,7 @@
 PYTHON ?= .venv/bin/python
 BUILD := build
 
-.PHONY: all setup rtl convert signoff test check clean
+.PHONY: all setup rtl convert signoff test check crossings edges clean
 
 all: rtl
 
@@ -22,6 +22,24 @@ $(BUILD)/rtl/pumrange_control: rtl/pumrange_control.sv
 # MAIN JOB
 convert: setup rtl
 	PATH="$(CURDIR)/.venv/bin:$$PATH" signoff sim signoff/pumrange.toml convert --corner tt
+
+# SWEEPS OUTSIDE CI
+# Each block's shortest bench at the crossings of the specification's ranges, and the edge
+# conversions at the three corners. Run with -j4; every log lands in build/sweeps/.
+CROSSING_CORNERS := ss_hot_low ff_hot_low ff_cold_high ss_cold_rc_low ff_hot_rc_high
+CROSSING_BENCHES := gain ota_loop settling threshold ramp_reference ramp_comparator hold track_hold startup
+CROSSING_LOGS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),$(BUILD)/sweeps/crossings.$(bench).$(corner).log))
+EDGE_LOGS := $(foreach corner,tt ss_cold ff_hot,$(BUILD)/sweeps/edges.edges.$(corner).log)
+
+crossings: setup rtl $(CROSSING_LOGS)
+
+edges: setup rtl $(EDGE_LOGS)
+
+$(BUILD)/sweeps/%.log:
+	mkdir -p $(dir $@)
+	PATH="$(CURDIR)/.venv/bin:$$PATH" signoff sim sweeps/$(word 1,$(subst ., ,$*)).toml $(word 2,$(subst ., ,$*)) \
+	  --corner $(word 3,$(subst ., ,$*)) --samples 0 > $@.part 2>&1; status=$$?; mv $@.part $@; \
+	  [ $$status -eq 0 ] || echo "$* exited $$status, see $@"
 
 # SIGN-OFF AND TESTS
 signoff: setup rtl

@@ -14,6 +14,7 @@ NOMINAL_STEP = 0.0125  # ramp rise a clock (V)
 TRIP_STEP = 0.0005  # trip search, level change a clock (V)
 TRIP_SPAN = 0.02  # trip search starts this far below the expected signal (V)
 TRIP_SETTLE = 9e-6  # first ramp of a trip run; the divider settles in one track
+MODEL_RAMP_SETTLE = 40e-6  # first ramp of the model's ramp run, a whole frame past the start-up limit
 PARALLEL_RUNS = 4
 
 BLOCKS = """xbias ibias vbn vbp vbnc vbpc vdd 0 bias
@@ -33,9 +34,17 @@ xcompare sig ramp ceval cdec vbn vbp vdd 0 ramp_comparator
 
 
 # RAMP RUN
+def model_ramp_timing():
+    return Timing.settled(MODEL_RAMP_SETTLE)
+
+
 def ramp_job(corner, vvp):
-    """Reference and ramp from power-up, with the comparator on the ramp; the ramp at each evaluation."""
-    timing = Timing.settled()
+    """Reference and ramp from power-up, with the comparator on the ramp; the ramp at each evaluation.
+
+    The model takes the ramp of a settled reference, so a converter frame that starts before the
+    reference has settled shows up as a code error against the model.
+    """
+    timing = model_ramp_timing()
     body = (pins(corner, [0.0], timing) + "\n" + BLOCKS
             + "xreference tap200 ph1 ph1_b ph2 ph2_b vgate vcas vbn vbp vbnc vbpc vdd 0 ramp_reference\n"
             + "xramp vgate vcas ramp_rst ramp vdd 0 ramp\n"
@@ -113,8 +122,7 @@ def block_figures(corner, vvp):
     waves = run_parallel(jobs, PARALLEL_RUNS)
 
     ramp_waves, held_waves, stage_waves = waves[0], waves[1:4], waves[4:]
-    ramp_timing = Timing.settled()
-    ramp = ramp_at_evaluations(ramp_waves, ramp_timing, corner.vdd)
+    ramp = ramp_at_evaluations(ramp_waves, model_ramp_timing(), corner.vdd)
 
     trip_timing = Timing.settled(TRIP_SETTLE)
     before_ramp = trip_timing.frame_edge(0, RAMP_EDGE) - 5e-9

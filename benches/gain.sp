@@ -10,12 +10,10 @@ vsupply vdd 0 {vdd}
 iref vdd ibias {ibias}
 xbias ibias vbn vbp vbnc vbpc vdd 0 bias
 
-* 0.2 V TAP
-* Stands in for the divider until spice/divider.spice exists: vref/6 behind the tap's
-* Thevenin resistance (5 x 25 / 30 units of 16 kOhm) and its 3.7 pF of decoupling.
-vtap tap_source 0 {vref/6}
-rtap tap_source tap200 60k
-ctap tap200 0 3.7p
+* REFERENCE TAPS
+vreference vref_source 0 {vref}
+rreference vref_source vref 100
+xdivider vref tap80 tap200 0 divider
 
 * SWITCH CONTROLS
 vrst rst_source 0 pulse({vdd} 0 {16*tclk} 1n 1n {114*tclk-1n} {tframe})

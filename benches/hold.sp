@@ -45,17 +45,30 @@ vsa sa 0 0
 vsa_b sa_b 0 {vdd}
 csig sig 0 30f
 
+* GAIN-1 FRAME
+* held near 0 V while the stage sits in reset at the 0.2 V tap, so the amp-side lvt nmos of
+* the mux is at zero gate-source voltage. The input then rises to 0.8 V, so both gates leak upward.
+vlow low_source 0 pwl(0 0 {17*tclk} 0 {17*tclk+1n} 0.8)
+rlow low_source vin_low 1k
+xhold_low vin_low held_low trk trk_b bps bps_b vdd 0 track_hold
+xmux_low held_low tap200 sig_low sh sh_b sa sa_b vdd 0 mux
+csig_low sig_low 0 30f
+
 .control
 set num_threads=1
-save v(held) v(out)
+save v(held) v(out) v(held_low)
 tran 2n 16.3u
 meas tran held_start find v(held) at=2.2u
 meas tran held_end find v(held) at=16.25u
+meas tran low_start find v(held_low) at=2.2u
+meas tran low_end find v(held_low) at=16.25u
 meas tran out_start find v(out) at=6.25u
 meas tran out_end find v(out) at=16.25u
 let held_drift = (held_end - held_start) * 1e3
+let held_low_drift = (low_end - low_start) * 1e3
 let amp_drift = (out_end - out_start) * 1e3
 echo "held_drift_mv = $&held_drift"
+echo "held_low_drift_mv = $&held_low_drift"
 echo "amp_drift_mv = $&amp_drift"
 .endc
 

@@ -10,11 +10,9 @@ vsupply vdd 0 {vdd}
 iref_a vdd ibias_a {ibias}
 xbias_a ibias_a vbn_a vbp_a vbnc_a vbpc_a vdd 0 bias
 
-* Stands in for the divider until spice/divider.spice exists: vref/6 behind the tap's
-* Thevenin resistance (5 x 25 / 30 units of 16 kOhm) and its 3.7 pF of decoupling.
-vtap_a tap_source_a 0 {vref/6}
-rtap_a tap_source_a tap_a 60k
-ctap_a tap_a 0 3.7p
+vreference_a vref_source_a 0 {vref}
+rreference_a vref_source_a vref_a 100
+xdivider_a vref_a tap80_a tap_a 0 divider
 
 vrst_a rst_in_a 0 0
 xdrive_rst_a rst_in_a rst_a rst_b_a vdd 0 switch_driver
@@ -43,9 +41,9 @@ ibreak_a 0 fb_a dc 0 ac 0
 iref_r vdd ibias_r {ibias}
 xbias_r ibias_r vbn_r vbp_r vbnc_r vbpc_r vdd 0 bias
 
-vtap_r tap_source_r 0 {vref/6}
-rtap_r tap_source_r tap_r 60k
-ctap_r tap_r 0 3.7p
+vreference_r vref_source_r 0 {vref}
+rreference_r vref_source_r vref_r 100
+xdivider_r vref_r tap80_r tap_r 0 divider
 
 vrst_r rst_in_r 0 {vdd}
 xdrive_rst_r rst_in_r rst_r rst_b_r vdd 0 switch_driver

@@ -7,6 +7,7 @@ PEDESTAL_COUNTS = 16
 LATENCY_COUNTS = 1
 RAMP_COUNTS = 80
 FULL_CODE = 63
+RETURN_FRAMES = 4  # conversions below the threshold, at gain 1, before the selector returns to gain 8
 
 
 @dataclass
@@ -89,6 +90,28 @@ def convert(vin, figures, mode="auto", selector_gain1=False):
         signal, offsets = amplified(vin, figures), figures.trip_offset_amp
     counts, tripped = counts_to_trip(signal, offsets, figures)
     return int(gain1), code_from_counts(counts, tripped, gain1)
+
+
+def convert_sequence(levels, figures, mode="auto"):
+    """Range and code of consecutive frames from reset, with the selector's drop and hold-off.
+
+    A sample above the threshold selects gain 1 in its own frame. After RETURN_FRAMES consecutive
+    samples below it, each converted at gain 1, the next frame is at gain 8 again.
+    """
+    selector_gain1, below = False, 0
+    results = []
+    for vin in levels:
+        result = convert(vin, figures, mode, selector_gain1)
+        results.append(result)
+        if mode != "auto":
+            selector_gain1, below = bool(result[0]), 0
+        elif held(vin, figures) > figures.threshold:
+            selector_gain1, below = True, 0
+        elif selector_gain1:
+            below += 1
+            if below == RETURN_FRAMES:
+                selector_gain1, below = False, 0
+    return results
 
 
 def code_error(measured, predicted):

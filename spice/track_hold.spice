@@ -10,7 +10,7 @@ xp_gate in trk_b held vdd sky130_fd_pr__pfet_01v8 w=1.68 l=1 ad=0.487 as=0.487 p
 * dummies
 * the nmos dummy is half width but 1.4 um long. The bottom plate floats when the gate opens,
 * so more than half of the nmos channel charge lands on held.
-xn_dummy held trk_b held vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn_dummy held trk_b held vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xp_dummy held trk held vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * hold capacitor

@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from model.pumrange_model import (BlockFigures, code_error, convert, counts_to_trip, interpolate,
-                                  RAMP_COUNTS)
+from model.pumrange_model import (BlockFigures, code_error, convert, convert_sequence, counts_to_trip,
+                                  interpolate, RAMP_COUNTS)
 
 STEP = 0.0125
 
@@ -54,6 +54,22 @@ def test_threshold_picks_range_and_forced_modes_ignore_it():
     assert convert(0.5, ideal(), mode="gain8")[0] == 0
     assert convert(0.01, ideal(), mode="gain1")[0] == 1
     assert convert(0.01, ideal(), selector_gain1=True)[0] == 1
+
+
+def test_sequence_drops_at_once_and_returns_after_four_below():
+    results = convert_sequence([0.060, 0.500, 0.060, 0.060, 0.060, 0.060, 0.060], ideal())
+    assert [r for r, _ in results] == [0, 1, 1, 1, 1, 1, 0]
+    assert results[2] == (1, 5) and results[6] == (0, 38)
+
+
+def test_sample_above_restarts_the_count():
+    results = convert_sequence([0.5, 0.06, 0.06, 0.06, 0.5, 0.06, 0.06, 0.06, 0.06, 0.06], ideal())
+    assert [r for r, _ in results] == [1, 1, 1, 1, 1, 1, 1, 1, 1, 0]
+
+
+def test_sequence_in_forced_mode_ignores_threshold():
+    assert [r for r, _ in convert_sequence([0.5, 0.06], ideal(), mode="gain8")] == [0, 0]
+    assert [r for r, _ in convert_sequence([0.06, 0.06], ideal(), mode="gain1")] == [1, 1]
 
 
 def test_held_offset_shifts_gain1_code():
