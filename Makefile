@@ -1,7 +1,7 @@
 PYTHON ?= .venv/bin/python
 BUILD := build
 
-.PHONY: all setup rtl convert signoff test check clean
+.PHONY: all setup rtl layout convert signoff test check clean
 
 all: rtl
 
@@ -19,12 +19,23 @@ $(BUILD)/rtl/pumrange_control: rtl/pumrange_control.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $<
 
+# LAYOUT
+# The gain-8 stage, drawn by a Magic script with the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/gds/gain8.gds
+
+$(BUILD)/gds/gain8.gds: scripts/layout/gain8.tcl
+	mkdir -p $(dir $@)
+	GAIN8_OUT=$(dir $@) magic -dnull -noconsole -rcfile $(MAGICRC) $<
+
 # MAIN JOB
-convert: setup rtl
+convert: setup rtl layout
 	PATH="$(CURDIR)/.venv/bin:$$PATH" signoff sim signoff/pumrange.toml convert --corner tt
 
 # SIGN-OFF AND TESTS
-signoff: setup rtl
+signoff: setup rtl layout
+	PATH="$(CURDIR)/.venv/bin:$$PATH" signoff run signoff/gain8.toml
 	PATH="$(CURDIR)/.venv/bin:$$PATH" signoff run signoff/pumrange.toml
 
 test: setup

@@ -138,7 +138,6 @@ def deck(corner, title, body, stop, probes, data_file):
     return f"""{title}
 .include {corner.header}
 .include {corner.netlist}
-.include {ROOT}/spice/gain8.spice
 .include {ROOT}/spice/pumrange.spice
 
 {body}

@@ -18,8 +18,4 @@ xn_reset_tap middle rst_b tap200 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 xn_sample bot smp vin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp_sample bot smp_b vin vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn_ground bot amp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* WIRE LOADS
-cw_middle middle vss 1f
-cw_out out vss 3f
 .ends gain8

@@ -30,9 +30,4 @@ xp_load4 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58
 xr_null first zero vss sky130_fd_pr__res_high_po w=0.69 l=100
 * 0.4 pF: unity gain near 6 MHz with 25 uS of input gm, slew about 4.5 V/us from the 2 uA tail
 xc_miller zero out sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-
-* WIRE LOADS
-cw_first first vss 2f
-cw_tail tail vss 2f
-cw_dm dm vss 1f
 .ends ota
