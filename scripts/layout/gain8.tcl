@@ -229,9 +229,12 @@ via2 25.4 25.2
 via1 25.4 25.2
 rect metal1 16.06 25.13 25.47 25.27
 rect metal1 16.06 25.13 16.2 51.5
-rect metal2 15.83 24.7 16.43 50.9
-rect metal2 15.83 24.7 17.5 25.6
+rect metal2 15.6 24.7 16.66 50.9
+rect metal2 15.6 24.7 17.5 25.6
 foreach y {27.5 38.5 49.8} { via2 16.13 $y }
+rect metal1 15.78 24.0 15.92 50.9
+rect metal1 16.34 25.6 16.48 50.9
+foreach y {30.0 40.0 50.0} { via1 15.79 $y; via1 16.47 $y }
 via1 16.13 51.5
 rect metal2 15.98 51.5 16.28 52.76
 # sum on metal5 stripes down the three middle columns, out to the north over a dummy
