@@ -222,9 +222,8 @@ unrect metal3 15.29 -1.2 16.97 10.0
 rect metal3 15.79 -0.7 16.47 10.0
 via2 16.08 -0.4
 rect metal2 15.93 -0.4 16.23 -7.46
-# fb: from the centre plate's right margin west under the plate itself, then north in the gap
-# between columns 1 and 2: on metal1 under a vss metal2 cover, under the vss mesh (metal3).
-# (On metal2 along the gap above row 2 it took 0.29 fF from the bot plates beside the gaps.)
+# fb west under its own plate, then north between columns 1 and 2 on metal1 with vss guards beside
+# it and vss metal2 and metal3 over it. On bare metal2 in those gaps it took 0.3 fF from bot.
 via2 25.4 25.2
 via1 25.4 25.2
 rect metal1 16.06 25.13 25.47 25.27
