@@ -1,7 +1,7 @@
 PYTHON ?= .venv/bin/python
 BUILD := build
 
-.PHONY: all setup rtl convert signoff test check crossings edges clean
+.PHONY: all setup rtl layout convert signoff test check crossings edges clean
 
 all: rtl
 
@@ -19,8 +19,18 @@ $(BUILD)/rtl/pumrange_control: rtl/pumrange_control.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $<
 
+# LAYOUT
+# The gain-8 stage, drawn by a Magic script with the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/gds/gain8.gds
+
+$(BUILD)/gds/gain8.gds: scripts/layout/gain8.tcl
+	mkdir -p $(dir $@)
+	GAIN8_OUT=$(dir $@) magic -dnull -noconsole -rcfile $(MAGICRC) $<
+
 # MAIN JOB
-convert: setup rtl
+convert: setup rtl layout
 	PATH="$(CURDIR)/.venv/bin:$$PATH" signoff sim signoff/pumrange.toml convert --corner tt
 
 # SWEEPS OUTSIDE CI
@@ -31,9 +41,9 @@ CROSSING_BENCHES := gain ota_loop settling threshold ramp_reference ramp_compara
 CROSSING_LOGS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),$(BUILD)/sweeps/crossings.$(bench).$(corner).log))
 EDGE_LOGS := $(foreach corner,tt ss_cold ff_hot,$(BUILD)/sweeps/edges.edges.$(corner).log)
 
-crossings: setup rtl $(CROSSING_LOGS)
+crossings: setup rtl layout $(CROSSING_LOGS)
 
-edges: setup rtl $(EDGE_LOGS)
+edges: setup rtl layout $(EDGE_LOGS)
 
 $(BUILD)/sweeps/%.log:
 	mkdir -p $(dir $@)
@@ -42,7 +52,8 @@ $(BUILD)/sweeps/%.log:
 	  [ $$status -eq 0 ] || echo "$* exited $$status, see $@"
 
 # SIGN-OFF AND TESTS
-signoff: setup rtl
+signoff: setup rtl layout
+	PATH="$(CURDIR)/.venv/bin:$$PATH" signoff run signoff/gain8.toml
 	PATH="$(CURDIR)/.venv/bin:$$PATH" signoff run signoff/pumrange.toml
 
 test: setup
