@@ -16,7 +16,7 @@ setup: .venv/done
 rtl: $(BUILD)/rtl/pumrange_control
 
 $(BUILD)/rtl/pumrange_control: rtl/pumrange_control.sv
-	mkdir -p $(dir $@)
+	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $<
 
 # LAYOUT
@@ -26,7 +26,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: $(BUILD)/gds/gain8.gds
 
 $(BUILD)/gds/gain8.gds: scripts/layout/gain8.tcl
-	mkdir -p $(dir $@)
+	@mkdir -p $(dir $@)
 	GAIN8_OUT=$(dir $@) magic -dnull -noconsole -rcfile $(MAGICRC) $<
 
 # MAIN JOB
@@ -46,9 +46,9 @@ crossings: setup rtl layout $(CROSSING_LOGS)
 edges: setup rtl layout $(EDGE_LOGS)
 
 $(BUILD)/sweeps/%.log:
-	mkdir -p $(dir $@)
-	PATH="$(CURDIR)/.venv/bin:$$PATH" signoff sim sweeps/$(word 1,$(subst ., ,$*)).toml $(word 2,$(subst ., ,$*)) \
-	  --corner $(word 3,$(subst ., ,$*)) --samples 0 > $@.part 2>&1; status=$$?; mv $@.part $@; \
+	@mkdir -p $(dir $@)
+	@PATH="$(CURDIR)/.venv/bin:$$PATH" signoff sim sweeps/$(word 1,$(subst ., ,$*)).toml $(word 2,$(subst ., ,$*)) \
+	  --corner $(word 3,$(subst ., ,$*)) --samples 0 --out $(BUILD)/sweeps/$* > $@.part 2>&1; status=$$?; mv $@.part $@; \
 	  [ $$status -eq 0 ] || echo "$* exited $$status, see $@"
 
 # SIGN-OFF AND TESTS
