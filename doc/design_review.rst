@@ -40,13 +40,14 @@ Findings on the plan
      - Switched-capacitor ramp reference, step 0.2 V x 200 fF / 3.2 pF at every corner, pedestal exactly 16
        counts from the same tap.
      - ramp_reference bench (rows ramp_reference_startup, ramp_reference_stability, and the step it
-       prints); conversions near the range edges are still to be reported (pending list)
+       prints); edge conversions at 2 mV, 90 mV, 0.75 V and 0.8 V at every corner (`make edges`,
+       recorded in the README)
    * - R4
      - The transmission gate injects onto the top-plate-read hold capacitor whatever the bottom switch did.
      - minor
      - Small complementary gate with half-size dummies, and the replica of R1 at the threshold.
-     - threshold bench; the injection at 0, 80 mV and 0.8 V is still to be printed by a track-and-hold
-       bench (pending list)
+     - threshold bench; track_hold bench at 0, 80 mV and 0.8 V at every corner (project rows
+       track_hold_pedestal_0mv, track_hold_pedestal_80mv, track_hold_pedestal_800mv)
    * - R5
      - A large tap decoupling capacitor still settling after power-up is multiplied by eight at the
        stage output.
@@ -57,7 +58,8 @@ Findings on the plan
      - Every femtofarad of layout coupling onto the summing node is 1% of gain.
      - minor
      - Shielded fb and summing node, at most 0.3 fF to a switched net, gain taken from the extraction.
-     - stage_gain on the extracted gain8, not built yet (pending list)
+     - stage_gain on the extracted gain8, and the coupling row sum_fb_coupling of the gain8 configuration,
+       which reads the extracted netlist
    * - R7
      - A 1 mV error on the 80 mV tap needs res_high_po units at least 0.69 um wide.
      - minor

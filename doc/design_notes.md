@@ -18,6 +18,22 @@ Each failure met while building pumrange, with its cause and the fix. A figure h
 - The amplify-case loop-gain bench railed at first, because the summing node has no DC path with the reset open. A very large inductor from the summing node to a fixed level now sets the operating point and does nothing above 10 Hz.
 - A leakage reading of 3 to 5 pA came from a drift window that started inside the settling tail. Measured from edge 50 it is 1.4 pA at ff_hot.
 
+## Gain-8 layout
+
+The stage is drawn by `scripts/layout/gain8.tcl` (`make layout`) as one cell of 97.4 x 107.8 um. The array is a 5 x 5 grid of 100 fF units at an 11 um pitch, the feedback unit in the centre, the eight sampling units around it and sixteen dummies with both plates on vss. A grounded metal3 mesh runs in every gap, and each active top plate reaches the metal5 `sum` stripes through the same metal4 tab and via4. The OTA's input pair and mirror are common centroid with dummies at the row ends, and every device group has its taps.
+
+- Unrelated metal3 must stay 1.34 um from a MIM (capm.11). At a 9.4 um pitch there was no room for a shield between rows, so the pitch is 11 um both ways.
+- Plates wider than 3 um need 0.4 um to other metal3 (met3.3d). Shields and bridges were moved out to match.
+- Magic refuses a via4 on the cap's own top contact, so each active plate has an identical metal4 tab into the gap with the via4 there.
+- Gate connections first missed their pads, because the pad offsets were read at twice their size, and left metal1 minimum-area errors.
+- n-diffusion in the middle of the 12-finger NMOS row was more than 15 um from a substrate tap (LU.2). A tap was added there.
+- The resistor extracted as `res_generic_po`, because loading Magic's DRC style dropped its RPM layer from the GDS. The script now writes the GDS before any DRC runs.
+- `fb` on bare metal2 in the array gaps took 0.33 fF from `bot`, over the 0.3 fF allowed. On metal1 under a vss metal2 cover it took 0.27 fF, and with metal1 vss guards beside it 0.058 fF.
+- `sum` and `fb` took 0.24 fF from `middle`. With the `middle` track nearest the reset row and the `tap200` track between it and `sum`, that is 0.164 fF.
+- Magic puts about 5 fF between each unit's top plate and its own bottom plate beside the MIM device, 41.3 fF from `sum` to `bot` and 5.3 fF from `sum` to `fb`. That fringe is part of each unit, the same for the sampling and the feedback units, so the coupling row leaves the `sum` to `bot` pair out and the coupling bench prints it apart (`sum_bot_ff`). Counted as coupling, the row would read 41 fF.
+- The nulling resistor is four 25 um segments in series, which LVS merges into the schematic's 100 um. The kit's model adds an end resistance to each segment, so the extracted resistor is an estimated 2.6% above the schematic's.
+- The reset configuration's phase margin fell from 62.4 to 58.7 degrees at ff_hot on the extracted stage (row ota_pm_reset, at least 45).
+
 ## Sampling and range decision
 
 - The first range comparator had a fast tail (4/0.15) and kicked both inputs by about 80 mV within 1 ns, before the mux node could follow `held`. The kick on `held` was 9 mV smaller than on `held_tap`, and the threshold moved to 88.6 mV. A deliberately weak tail (0.42/0.5) spreads the kick over a few ns, and the systematic offset is now under 0.7 mV at every corner.
@@ -25,6 +41,8 @@ Each failure met while building pumrange, with its cause and the fix. A figure h
 - Comparator offset was 3.4 mV rms with 8 um2 inputs. A longer channel did not help, because the latch then weighs more. Doubling the width gives 2.4 mV rms alone.
 - Injection on `held` ran from -0.5 to +0.8 mV with the input level, with +0.7 mV from the bottom-plate switch. A dummy on the bottom switch and a longer NMOS dummy (0.42/1.4, because the bottom plate floats when the gate opens and more than half the channel charge lands on `held`) bring it under 1 mV at 0, 80 mV and 0.8 V.
 - The 0.2 V tap with 3 pF of decoupling left 84 uV unsettled after one track at ss_cold. Two 1 pF units leave 2 uV.
+- The pedestal step on `held` was 1.10 mV at 80 mV at ff_hot (track_hold bench), over the 1 mV budget, with the NMOS dummy at 0.42/1.4. Its channel charge lands wholly on `held`, and at ff_hot it outweighed the gate's own. At 0.42/1.3 the step is 0.2 to 0.7 mV at every corner and crossing.
+- In a gain-1 frame `held` sits near 0 V with the amp side of the mux at the 0.2 V tap, where the mux's low-vt NMOS has zero gate-source voltage. With the input gate also leaking toward a 0.8 V input, `held` drifts 0.92 mV over 14 us at ff_hot (hold bench, row hold_held_low_drift). A 1 um long amp-side NMOS would take it to 0.72 mV. It was left at 0.5 um, because the ramp comparator's kick figures rest on that device.
 - The divider draws 2.83 uA with low resistors (ff_hot), over its 2.5 uA budget. No limit of the specification rests on it, and the power row has room, so it stands.
 
 ## Ramp reference and ramp
@@ -43,5 +61,7 @@ Each failure met while building pumrange, with its cause and the fix. A figure h
 - At ff_hot the latch once flipped for a single time point with no set input, a false trip at -4.7 mV, because its nodes had no capacitance. Wire loads of 1 to 2 fF on the latch nodes removed it.
 
 ## Model and convert bench
+
+- The model took its ramp from the first frame after power-up. At ss, 1.62 V, 100 C the reference was still settling there, so the model predicted the same wrong code as the converter and convert_code passed. The model's ramp run now starts its ramp one frame after the 20 us start-up limit.
 
 - The first trip runs took the comparator's trip point on a slow bench ramp (0.5 mV a clock), which is not the slope the comparator sees in the converter. They now use a bench sawtooth at the real 12.5 mV a clock around each evaluation, whose level at the evaluation advances by 0.5 mV a clock.
