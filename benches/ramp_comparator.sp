@@ -16,12 +16,18 @@ veval eval_in 0 pulse(0 {vdd} 62.5n 1n 1n 61.5n 125n)
 xdeval eval_in eval eval_b vdd vss switch_driver
 
 * SIGNAL SIDE
-* held sample of 1 pF behind the mux, about 3 kOhm, with the mux junctions on sig
+* held sample of 1 pF behind the mux, which rests on held with amp at the 0.2 V reset level
 vlevel level_src 0 {level}
 rhold level_src held 1meg
 chold held 0 1p
-rmux held sig 3k
-cmux sig 0 30f
+vamp amp 0 0.2
+vsh sh_src 0 {vdd}
+vsa sa_src 0 0
+rsh sh_src sh_in 100
+rsa sa_src sa_in 100
+xdsh sh_in sh sh_b vdd vss switch_driver
+xdsa sa_in sa sa_b vdd vss switch_driver
+xmux held amp sig sh sh_b sa sa_b vdd vss mux
 
 * RAMP SIDE
 * 3.2 pF ramp node: 20 mV below sig to 5 us, 20 mV above to 10 us, then from
