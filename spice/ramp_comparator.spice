@@ -17,12 +17,18 @@ xn_mr na dpr vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58
 * lvt nmos pair, 0.55 uA, covers the high common mode
 xn_tail ntail vbn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=2 ad=0.319 as=0.319 pd=2.78 ps=2.78
 * 4 um2, weak inversion down to 0.6 V common mode at ss_cold
-xn_ins na sig ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn_inr nb ramp ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn_ins dns sig ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn_inr dnr ramp ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* nmos pair folded onto the pmos-pair diodes
+* Every input drain sits on a diode, so the latch edges that swing na and nb by 0.2 to 0.5 V
+* never reach an input gate through its drain overlap.
+xp_ds dns dns vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xp_dr dnr dnr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xp_ms dpr dns vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xp_mr dps dnr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * loads
-* Strong inversion sets a gain of 2.3 to 3.6, and lvt keeps na and nb high enough for the
-* nmos pair at 1.0 V and 1.62 V.
 xp_la na na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xp_lb nb nb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
