@@ -45,6 +45,7 @@ foreach lvl 0.05 0.5 1.0
   alterparam level = $lvl
 
   * coarse pass, 2 mV a clock over 16 mV either side
+  * Keep the 0.2 ns step. At 0.5 ns or 1 ns the latch resolved falsely and the trip moved by 4 to 11 mV.
   alterparam start = -0.016
   alterparam rise = 0.032
   alterparam tend = 2.25u
