@@ -4,7 +4,8 @@
 * PREAMPLIFIER
 * lvt pmos pair, 0.55 uA, covers the low common mode
 xp_tail ptail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98
-* wide pair in weak inversion, 8 um2 for about 2 mV offset
+* wide pair in weak inversion, 8 um2. lvt pmos matches worst in the kit (about 12 mV um),
+* so this pair alone is near 6 mV rms of trip offset at 0.05 V.
 xp_ins dps sig ptail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xp_inr dpr ramp ptail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
