@@ -37,7 +37,7 @@ cload out 0 30f
 
 .control
 set num_threads=1
-save v(out) i(vsense) i(vsense_ref)
+save v(out) i(vsense) i(vsense_ref) v(vbp)
 tran 1n 60u
 
 * per-clock average of the ramp source current
@@ -101,6 +101,36 @@ meas tran vd find v(out) at=36.1875u
 let step_mv = 1000*(vd - va)/79
 let slope_change_pct = 100*((vd - vc)/(vb - va) - 1)
 
+* vbp ripple over the settled second frame and over one clock of its ramp
+* The frame figure includes the ramp's reset edges, which reach vbp through vgate and
+* the compensation capacitor.
+meas tran vbp_hi max v(vbp) from=20u to=40u
+meas tran vbp_lo min v(vbp) from=20u to=40u
+let vbp_ripple_mv = 1000*(vbp_hi - vbp_lo)
+meas tran vbpc_hi max v(vbp) from=30u to=30.125u
+meas tran vbpc_lo min v(vbp) from=30u to=30.125u
+let vbp_clock_ripple_mv = 1000*(vbpc_hi - vbpc_lo)
+
+* ramp current ripple, edges 212 to 288 of the second frame
+* The spread of the per-clock averages is what moves the step from one clock to the next.
+meas tran iw_hi max i(vsense) from=26.5u to=36u
+meas tran iw_lo min i(vsense) from=26.5u to=36u
+meas tran iw_avg avg i(vsense) from=26.5u to=36u
+let iramp_ripple_pct = 100*(iw_hi - iw_lo)/iw_avg
+let ic_hi = iavg[212]
+let ic_lo = iavg[212]
+let k = 212
+while k < 288
+  if iavg[k] > ic_hi
+    let ic_hi = iavg[k]
+  end
+  if iavg[k] < ic_lo
+    let ic_lo = iavg[k]
+  end
+  let k = k + 1
+end
+let iramp_clock_spread_pct = 100*(ic_hi - ic_lo)/iw_avg
+
 meas tran iref avg i(vsense_ref) from=37.5u to=40u
 let supply_ua = (iref + isettled)*1e6
 echo "supply_ua = $&supply_ua"
@@ -108,5 +138,9 @@ echo "startup_us = $&startup_us"
 echo "overshoot_pct = $&overshoot_pct"
 echo "step_mv = $&step_mv"
 echo "slope_change_pct = $&slope_change_pct"
+echo "vbp_ripple_mv = $&vbp_ripple_mv"
+echo "vbp_clock_ripple_mv = $&vbp_clock_ripple_mv"
+echo "iramp_ripple_pct = $&iramp_ripple_pct"
+echo "iramp_clock_spread_pct = $&iramp_clock_spread_pct"
 .endc
 .end
