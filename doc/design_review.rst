@@ -117,3 +117,57 @@ Cases from the second reading
      - An SR latch on the ramp comparator's outputs holds cdec until the next evaluation, and the control
        ignores cdec before edge 51, when it still holds the previous frame's trip.
      - ramp_comparator bench (project row ramp_decision_held), convert bench
+
+Review of the first landing
+---------------------------
+
+The converter as first landed was read and run again at points inside the specification's ranges but
+away from the three locked corners. Each finding below was found by a run; the figures after the fix name
+their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - At ss, 1.62 V, 100 C the ramp reference took 28 us to settle against the 20 us row, with a slow
+       exponential of about 5 us after the start-up path let go. The converter read (1, 41) for 500 mV in
+       the first frame after power-up, and the model, whose ramp came from the same frame, predicted the
+       same wrong code.
+     - serious
+     - The servo's tail and fold sinks now copy the ramp source current, so its bandwidth follows the
+       switched-capacitor conductance, and the start-up devices are weaker so they no longer pull vgate
+       past its final value. The model takes its ramp from a frame that starts after the 20 us limit.
+       Start-up at ss, 1.62 V, 100 C is 10.5 us (`signoff sim signoff/pumrange.toml ramp_reference
+       --corner ss_cold --at temp=100`).
+     - ramp_reference bench, project row ramp_reference_startup_slow_hot (ss_cold at 100 C); convert bench
+   * - T2
+     - In a gain-1 frame held sits near 0 V with amp at the 0.2 V tap, where the amp-side low-vt NMOS of
+       the mux has zero gate-source voltage. The hold bench held held at 0.8 V, where that device is most
+       off, and did not show the 0.8 mV drift over 14 us at ff_hot.
+     - minor
+     - The hold bench has a gain-1 case with held near 0 V. It drifts 0.92 mV at ff_hot, inside the 1 mV
+       row. A 1 um long device would give 0.72 mV, but it was kept at 0.5 um because the ramp
+       comparator's kick figures rest on it.
+     - hold bench, project row hold_held_low_drift at ff_hot
+   * - T3
+     - The gain, settling and ota_loop benches fed the 0.2 V tap from an ideal source behind a resistor.
+     - minor
+     - They drive the tap from the divider on vref, behind a 100 Ohm source, as the converter does.
+     - gain, settling and ota_loop benches (rows stage_gain, settling, ota_pm_amplify, ota_pm_reset)
+   * - T4
+     - At ff, 1.98 V, 0 C with low resistors and capacitors the ramp reference overshot by 15.03% against
+       the 15% row. Across five crossings its start-up ran from 11.1 to 28 us and its overshoot from 0.06
+       to 15%, because the servo's bias came from vbp while its load followed the capacitor corner.
+     - serious
+     - The servo's tail and fold sinks copy the ramp source current (the switched-capacitor conductance
+       times the tap), which cuts the spread of its loop gain from about 4.6 to 2 times, and the
+       compensation is about 3.6 pF. The overshoot at ff, 1.98 V, 0 C is 8.94% (`signoff sim
+       signoff/pumrange.toml ramp_reference --corner ff_hot --at temp=0`).
+     - ramp_reference bench, project row ramp_reference_stability_fast_cold (ff_hot at 0 C); crossings
+       table in the design notes

@@ -50,14 +50,19 @@ The stage is drawn by `scripts/layout/gain8.tcl` (`make layout`) as one cell of 
 - Start-up was slew-limited at first. About 20 nA of fold current into 2 pF moved `vgate` at roughly 10 mV/us. A start-up path now acts while `x` is far below the tap: `fold_x` lifts `x` and pulls `vgate` toward it, through two devices with their sources on `x`, so at balance they sit near zero gate-source voltage.
 - The first pull device had its source on ground and leaked about 10 nA at ff_hot, because `fold_x` sits near threshold. That gave a 4.8 mV servo offset and a +2.4% step. Moving its source to `x` fixed it.
 - Large mirror gates (w=1 l=20) held the servo mirror off for about 10 us after power-up, which gave a 30% current overshoot and a 19 us start-up. w=0.42 l=4 recovers in about 2 us.
-- The reference overshot by 13% at ss_cold on the tap step with 2 pF of compensation. 2.5 pF holds it under 4% at every corner.
+- The reference overshot by 13% at ss_cold on the tap step with 2 pF of compensation. 2.5 pF held it under 4% at the three corners, but not over the specification's ranges (below).
 - The step is 12.73 to 12.77 mV at every corner, 1.9% above 12.5 mV, from the ripple on `x` and the parasitics of the ramp node. It is a fixed ratio, and the model takes the measured ramp at each evaluation.
-- The compensation capacitor returns to `vbp` so that `vgate` starts near the mirrored bias. `vbp` also biases the OTA and the comparator preamplifier, and the clock ripple it now carries has not been measured (pending list).
+- With the servo's tail and fold sinks on `vbp` and `vbn`, its loop gain moved about 4.6 times over the ranges while its load followed the capacitor corner. At ss, 1.62 V, 100 C the start-up took 28 us, with a slow tail of about 5 us after the start-up path let go, and at ff, 1.98 V, 0 C the overshoot was 15.03% (the 15% row). Most of the tail and of both fold sinks now copy the ramp source current, which is the switched-capacitor conductance times the tap, so the pair's gm follows the capacitor corner and the loop gain moves about 2 times, with temperature alone. A small tail from `vbp` still runs the servo at power-up while the source is off.
+- Fold sinks on `vbn` ran from 0.4 to 1.0 of the tail over the corners, and the start-up then stuck with `x` at 0.5 V at ss_cold or never raised `fold_x` at ff, 1.62 V, 100 C. The sinks now mirror a replica of the tail at 0.85 of it.
+- Stronger start-up devices pulled `vgate` past its final value and lifted `x` to 0.5 V, which took 5 to 10 us to recover. `xn_pre` is now 0.42/4 and `xn_boost` 0.42/2.
+- With about 3.6 pF of compensation, returned to `vbp` so that `vgate` starts near the mirrored bias, the start-up is 10.5 us at ss, 1.62 V, 100 C and the overshoot 8.94% at ff, 1.98 V, 0 C (ramp_reference bench, `--corner ss_cold --at temp=100` and `--corner ff_hot --at temp=0`). Returned to vdd, `vgate` starts with the source and its copies off, and the start-up took 31 to 40 us.
+- The capacitor puts the ramp's reset edges onto `vbp`, which biases the OTA, the comparator preamplifier and every PMOS source. The ripple on `vbp` over a settled frame is 0.13 mV at tt, 0.18 mV at ss_cold and 0.07 mV at ff_hot (ramp_reference bench, row vbp_ripple at 0.3 mV, which moves a PMOS source by 1% at most). Over one clock it is about 0.02 mV, and the spread of the per-clock ramp current is under 0.2%, so the capacitor stays on `vbp`.
 
 ## Ramp comparator
 
 - The comparator had a 2 to 3 mV systematic trip offset that favoured its last decision, because a NAND latch loaded the StrongARM outputs with a state-dependent capacitance. Inverters now isolate the StrongARM from a NOR latch.
-- The kick on `sig` was 2.8 mV from the fast precharge and evaluate edges coupling through the StrongARM input overlap and then through the preamplifier's overlap. A weak tail, long precharge devices and a narrower, longer latch input pair bring it to 1.0 to 1.1 mV at tt and ss_cold, but it is 1.46 mV at ff_hot, over the 1.25 mV budget (pending list).
+- The kick on `sig` was 2.8 mV from the fast precharge and evaluate edges coupling through the StrongARM input overlap and then through the preamplifier's overlap. A weak tail, long precharge devices and a narrower, longer latch input pair bring it to 1.0 to 1.1 mV at tt and ss_cold, but it was 1.46 mV at ff_hot and 1.49 mV at ff, 1.98 V, 0 C, over the 1.25 mV budget.
+- Behind the real mux, in place of the bench's stiff source, the same comparator kicked `sig` by 5.6 mV at tt. The latch edges swing `na` and `nb` by 0.2 to 0.5 V, and the NMOS input pair's drains sat on those nodes, so each edge reached an input gate through the drain overlap. The NMOS pair is now folded onto the PMOS pair's diodes, so no input drain sees the latch swing. The kick on `sig` is 0.007 to 0.015 mV at the three corners and the five crossings (ramp_comparator bench), which closes it in the first attempt of this kind.
 - At ff_hot the latch once flipped for a single time point with no set input, a false trip at -4.7 mV, because its nodes had no capacitance. Wire loads of 1 to 2 fF on the latch nodes removed it.
 
 ## Model and convert bench
