@@ -39,7 +39,9 @@ xp_bias cascode_gate vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6.5 ad=0.29 as=0.
 * moved 70 mV and carried the fold nodes, and so sig, with it.
 xn_cascode_cap vss cascode_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 0.35 V above the sink gate puts the fold nodes near 0.7 V at every corner
-xr_cascode cascode_gate sink_gate vss sky130_fd_pr__res_xhigh_po w=0.35 l=350
+* 2.6 MOhm of high-po. xhigh-po would be shorter but loses its temperature coefficient in
+* ngspice and can give a false operating point.
+xr_cascode cascode_gate sink_gate vss sky130_fd_pr__res_high_po w=0.35 l=2650
 xn_replica0 sink_gate sink_gate replica1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn_replica1 replica1 sink_gate replica2 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn_replica2 replica2 sink_gate replica3 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
