@@ -65,23 +65,6 @@ The stage is drawn by `scripts/layout/gain8.tcl` (`make layout`) as one cell of 
 - Behind the real mux, in place of the bench's stiff source, the same comparator kicked `sig` by 5.6 mV at tt. The latch edges swing `na` and `nb` by 0.2 to 0.5 V, and the NMOS input pair's drains sat on those nodes, so each edge reached an input gate through the drain overlap. The NMOS pair is now folded onto the PMOS pair's diodes, so no input drain sees the latch swing. The kick on `sig` is 0.007 to 0.015 mV at the three corners and the five crossings (ramp_comparator bench), which closes it in the first attempt of this kind.
 - At ff_hot the latch once flipped for a single time point with no set input, a false trip at -4.7 mV, because its nodes had no capacitance. Wire loads of 1 to 2 fF on the latch nodes removed it.
 
-- The first preamplifier missed the mismatch rows. It had an 8 um2 lvt pmos pair and a 4 um2 lvt nmos pair, folded through weak-inversion lvt mirrors onto lvt pmos diode loads, and gave 5.70, 5.15 and 5.13 mV rms at 0.05, 0.5 and 1.0 V (ramp_comparator_offset bench, tt, 20 samples), with 7, 3 and 3 samples outside 5 mV and a worst sample of -13.1 mV. A scratch run with four times the area of every preamplifier device still gave 4.2, 2.9 and 2.9 mV rms.
-- Shifting one threshold at a time by 10 mV showed the cause. At 0.05 V each nmos diode and mirror moved the trip by 1.3 mV per mV, the pmos pair by 1.0, the loads and the latch inputs by 0.4 each. The mirrors ran in weak inversion like the pair, so they weighed as much as the pair, and mirrors large enough to match would have loaded their nodes with several times the capacitance.
-- The preamplifier is now a folded cascode with resistor loads, so no mirror is left in the signal path. A regular-vt pmos pair (48 um2) and a regular-vt nmos pair (24 um2) drive the same two fold nodes. Each node is sunk by a 120 um2 strong-inversion nmos stack whose gate is a bias line, and lvt cascodes carry the fold currents up to 560 kOhm high-po loads on `na` and `nb`, for a gain of 3.5 to 5. Only the pairs, the sinks, the loads and the latch add offset, and each device of a sink stack moves the trip by 0.26 mV per mV or less.
-- The pmos n-well stays on vdd. Body effect lifts `ptail` to 1.0 to 1.1 V at a 0 V input, so the regular-vt pair still has 0.25 V across it at ff_hot and 0.15 V at ss, 1.62 V, 100 C.
-- The cascode gate first moved by 70 mV when the latch swung `na` and `nb`, the fold nodes followed it, and the kick on `sig` was 1.7 mV at tt. A 170 fF MOS capacitor on the gate brings it to 0.3 mV.
-- A 40 fF capacitor from `ramp` to a fold node cancelled the extra lag of the large pairs, but it coupled the fold node's kick onto `ramp` and moved the trip by up to -4.8 mV. It was removed.
-
-The mismatch figures are from `signoff sim signoff/pumrange.toml ramp_comparator_offset --corner CORNER --samples 20 -j 3` (20 fixed-seed samples, none outside 5 mV at any corner) and the others from `signoff sim signoff/pumrange.toml ramp_comparator --corner CORNER -j 1`.
-
-| Corner | 0.05 V mismatch, sigma (range) | 0.5 V mismatch | 1.0 V mismatch | kick_sig | trip offset at 0.05, 0.5, 1.0 V |
-|---|---|---|---|---|---|
-| tt | 1.24 (-3.13 to 1.36) mV | 0.81 (-2.06 to 1.09) mV | 0.93 (-1.55 to 2.19) mV | 0.32 mV | 0.06, 0.04, 0.11 mV |
-| ss_cold | 1.18 (-3.01 to 1.48) mV | 0.95 (-2.22 to 1.11) mV | 0.92 (-1.47 to 2.13) mV | 0.19 mV | 0.06, 0.06, 0.09 mV |
-| ff_hot | 1.30 (-3.39 to 1.26) mV | 0.76 (-1.76 to 0.90) mV | 0.71 (-1.49 to 0.89) mV | 0.24 mV | 0.06, 0.04, 0.04 mV |
-
-The price is input capacitance and a little speed. In plain ngspice runs the preamplifier draws 1.31, 1.58 and 1.87 uA from vdd at tt with both inputs at 0.05, 0.5 and 1.0 V (the first design drew 1.49, 2.80 and 3.06 uA counted the same way). The capacitance on `sig` is 160 to 210 fF against 22 to 29 fF before, and on a ramp of 0.1 mV/ns the preamplifier output crosses 1.9 to 2.9 mV late against 1.8 to 2.4 mV before. The latch resolves faster than before, because `na` and `nb` now sit at 1.0 to 1.8 V, and `cdec` rises 6 to 8 ns after the evaluate edge near the trip at ss_cold, against 17 to 24 ns.
-
 ## Model and convert bench
 
 - The model took its ramp from the first frame after power-up. At ss, 1.62 V, 100 C the reference was still settling there, so the model predicted the same wrong code as the converter and convert_code passed. The model's ramp run now starts its ramp one frame after the 20 us start-up limit.
