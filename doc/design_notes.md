@@ -65,6 +65,17 @@ The stage is drawn by `scripts/layout/gain8.tcl` (`make layout`) as one cell of 
 - Behind the real mux, in place of the bench's stiff source, the same comparator kicked `sig` by 5.6 mV at tt. The latch edges swing `na` and `nb` by 0.2 to 0.5 V, and the NMOS input pair's drains sat on those nodes, so each edge reached an input gate through the drain overlap. The NMOS pair is now folded onto the PMOS pair's diodes, so no input drain sees the latch swing. The kick on `sig` is 0.007 to 0.015 mV at the three corners and the five crossings (ramp_comparator bench), which closes it in the first attempt of this kind.
 - At ff_hot the latch once flipped for a single time point with no set input, a false trip at -4.7 mV, because its nodes had no capacitance. Wire loads of 1 to 2 fF on the latch nodes removed it.
 
+### Mismatch of the trip point
+
+The trip offset must hold within 5 mV at 0.05, 0.5 and 1.0 V in every one of 20 mismatch samples (rows ramp_comparator_offset_50mv_mismatch, _500mv_mismatch and _1000mv_mismatch). Three attempts are recorded, and the rows stay on the pending list.
+
+- Attempt 1, the preamplifier as built: an 8 um2 lvt pmos pair and a 4 um2 lvt nmos pair, folded through weak-inversion lvt mirrors onto lvt diode loads. It gave 5.70, 5.15 and 5.13 mV rms at 0.05, 0.5 and 1.0 V (ramp_comparator_offset bench, tt, 20 samples), with 7, 3 and 3 samples outside 5 mV and a worst sample of -13.1 mV.
+- Attempt 2, four times the area of every preamplifier device, in a scratch run. It still gave 4.2, 2.9 and 2.9 mV rms.
+- Shifting one threshold at a time by 10 mV showed the cause. At 0.05 V each nmos diode and mirror moved the trip by 1.3 mV per mV, the pmos pair by 1.0, the loads and the latch inputs by 0.4 each. The mirrors ran in weak inversion like the pair, so they weighed as much as the pair.
+- Attempt 3 was a folded cascode with resistor loads and no mirror in the signal path: a regular-vt pmos pair (48 um2) and a regular-vt nmos pair (24 um2) on the same two fold nodes, 120 um2 strong-inversion sinks biased from a local replica, lvt cascodes with a 170 fF MOS capacitor on their gate, and 560 kOhm high-po loads. On its own benches every sample held. Over 20 samples the worst was -3.39 mV and sigma 0.71 to 1.30 mV at tt, ss_cold and ff_hot, with kick_sig 0.19 to 0.32 mV.
+- Attempt 3 was not kept. Its pairs put 160 to 210 fF on each input against 22 to 29 fF before, and on `ramp` that capacitance is in parallel with the 3.2 pF ramp capacitor. The convert bench at tt gave a ramp step of 11.95 mV against 12.77 mV, and codes up to 4 LSB from the model (44 against 40 at 60 mV), which misses convert_code_tt and convert_code. The capacitance also changes with the common mode as the pairs hand over, so the step would vary along the ramp. A fourth design must keep the ramp input small or count its capacitance into the ramp capacitor. The comparator stands as in attempt 1.
+- A first cut of attempt 3 drew its 2.6 MOhm cascode offset resistor in xhigh-po. In high-po of the same resistance the ramp_comparator bench at ss_cold stopped at 5.44 us with a time step too small on the mux driver source. A gear integration or the resistor in five segments each ran through. This did not reach the design.
+
 ## Model and convert bench
 
 - The model took its ramp from the first frame after power-up. At ss, 1.62 V, 100 C the reference was still settling there, so the model predicted the same wrong code as the converter and convert_code passed. The model's ramp run now starts its ramp one frame after the 20 us start-up limit.
