@@ -76,6 +76,38 @@ The trip offset must hold within 5 mV at 0.05, 0.5 and 1.0 V in every one of 20 
 - Attempt 3 was not kept. Its pairs put 160 to 210 fF on each input against 22 to 29 fF before, and on `ramp` that capacitance is in parallel with the 3.2 pF ramp capacitor. The convert bench at tt gave a ramp step of 11.95 mV against 12.77 mV, and codes up to 4 LSB from the model (44 against 40 at 60 mV), which misses convert_code_tt and convert_code. The capacitance also changes with the common mode as the pairs hand over, so the step would vary along the ramp. A fourth design must keep the ramp input small or count its capacitance into the ramp capacitor. The comparator stands as in attempt 1.
 - A first cut of attempt 3 drew its 2.6 MOhm cascode offset resistor in xhigh-po. In high-po of the same resistance the ramp_comparator bench at ss_cold stopped at 5.44 us with a time step too small on the mux driver source. A gear integration or the resistor in five segments each ran through. This did not reach the design.
 
+## Crossings
+
+The shortest bench of each block was run once at five points of the specification's ranges beyond the three locked corners, with `make -j4 crossings` (configuration sweeps/crossings.toml, the extracted gain-8 stage, no mismatch samples). The points are slow and hot at low supply (ss_hot_low: ss, 1.62 V, 100 C, resistors and capacitors high), fast and hot at low supply (ff_hot_low: ff, 1.62 V, 100 C, low), fast and cold at high supply (ff_cold_high: ff, 1.98 V, 0 C, low), and passives against transistors (ss_cold_rc_low: ss, 1.62 V, 0 C, low; ff_hot_rc_high: ff, 1.98 V, 100 C, high). Every row was met at every point. The table is printed by `python3 scripts/sweep_table.py build/sweeps crossings ss_hot_low,ff_hot_low,ff_cold_high,ss_cold_rc_low,ff_hot_rc_high` from the logs of that run.
+
+| Bench | Row | Unit | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_rc_low | ff_hot_rc_high |
+|---|---|---|---|---|---|---|---|
+| gain | stage_gain | V/V | 7.975 | 7.982 | 7.983 | 7.988 | 7.985 |
+| hold | hold_held_drift | mV | -0.0027 | -0.0297 | 0.0684 | -0.0047 | 0.0275 |
+| hold | hold_held_low_drift | mV | 0.3414 | 0.8687 | 0.2179 | 0.1398 | 0.7436 |
+| hold | hold_amp_drift | mV | 0.1038 | 0.1326 | 0.0218 | 0.0218 | 0.1032 |
+| ota_loop | ota_pm_amplify | deg | 91.11 | 89.37 | 89.94 | 89.65 | 91.43 |
+| ota_loop | ota_pm_reset | deg | 65.01 | 57.58 | 61.53 | 56.9 | 70.03 |
+| ramp_comparator | ramp_comparator_kick_sig | mV | 0.0084 | 0.0145 | 0.0131 | 0.007 | 0.0153 |
+| ramp_comparator | ramp_comparator_kick_ramp | mV | 0.00028 | 0.00128 | 0.0005 | 0.00013 | 0.00122 |
+| ramp_comparator | ramp_comparator_offset_50mv | mV | 0.1604 | 0.1534 | -0.02369 | 0.165 | 0.1525 |
+| ramp_comparator | ramp_comparator_offset_500mv | mV | 0.1566 | 0.1555 | 0.156 | 0.1592 | 0.1549 |
+| ramp_comparator | ramp_comparator_offset_1000mv | mV | 0.155 | 0.156 | 0.157 | 0.118 | 0.157 |
+| ramp_comparator | ramp_decision_held | % | 0.005432 | 0.009074 | 0.01025 | 0.005123 | 0.01065 |
+| ramp_reference | ramp_reference_startup | us | 10.5 | 13.25 | 15.5 | 12.75 | 8.875 |
+| ramp_reference | ramp_reference_stability | % | 4.673 | 0.6974 | 8.937 | 6.494 | 0.05681 |
+| ramp_reference | ramp_slope_change | % | -0.07316 | -0.04056 | -0.01602 | -0.07691 | -0.03243 |
+| ramp_reference | vbp_ripple | mV | 0.1008 | 0.0691 | 0.1144 | 0.1555 | 0.0936 |
+| settling | settling | % | 0.03855 | 0.04982 | 0.008322 | 0.008182 | 0.03836 |
+| startup | bias_startup | us | 1.002 | 1.002 | 1 | 0.9999 | 1.006 |
+| startup | ota_startup | us | 1.666 | 1.352 | 1.327 | 1.304 | 1.695 |
+| threshold | range_threshold | mV | 80.2 | 80.43 | 80.59 | 80.27 | 80.2 |
+| track_hold | track_hold_pedestal_0mv | mV | 0.06463 | 0.455 | 0.4211 | -0.009062 | 0.4275 |
+| track_hold | track_hold_pedestal_80mv | mV | 0.2185 | 0.595 | 0.6444 | 0.2037 | 0.5647 |
+| track_hold | track_hold_pedestal_800mv | mV | 0.2857 | 0.406 | 0.6543 | 0.3195 | 0.5594 |
+
+The least margins are the reset phase margin (56.9 degrees at ss_cold_rc_low, against 45), the gain-1 hold drift (0.87 mV at ff_hot_low, against 1 mV) and the ramp reference start-up (15.5 us at ff_cold_high, against 20 us). The ramp reference rows for the slow-hot and fast-cold points (ramp_reference_startup_slow_hot and ramp_reference_stability_fast_cold) hold those points at the locked corners with a moved temperature, so they are not repeated here.
+
 ## Model and convert bench
 
 - The model took its ramp from the first frame after power-up. At ss, 1.62 V, 100 C the reference was still settling there, so the model predicted the same wrong code as the converter and convert_code passed. The model's ramp run now starts its ramp one frame after the 20 us start-up limit.
