@@ -13,8 +13,11 @@ def read_logs(folder, config):
         _, bench, corner = log.name.split(".")[:3]
         found = False
         for line in log.read_text().splitlines():
+            if not line.startswith("row "):
+                continue
             match = ROW.match(line)
             if not match:
+                missing.append(f"{bench} at {corner}: unread row line: {line}")
                 continue
             name, status, value, unit, at = match.groups()
             if at != corner:
@@ -25,6 +28,12 @@ def read_logs(folder, config):
         if not found or log.suffix != ".log":
             missing.append(f"{bench} at {corner}: no row read from {log.name}")
     return rows, missing
+
+
+def report_missing(missing):
+    for line in missing:
+        print(f"\n{line}")
+    return 1 if missing else 0
 
 
 def edge_table(folder, corners):
@@ -48,9 +57,7 @@ def edge_table(folder, corners):
                               for n in numbers)
             print(f"| {case} | {corner} | {got} | {want} | |")
         print(f"| all | {corner} | | | {values['range_errors']}, {values['code_error_lsb']} |")
-    for line in missing:
-        print(f"\n{line}")
-    return 1 if missing else 0
+    return report_missing(missing)
 
 
 def main():
@@ -64,9 +71,7 @@ def main():
     for (bench, name, unit), values in rows.items():
         cells = [values.get(corner, "no result") for corner in corners]
         print(f"| {bench} | {name} | {unit} | " + " | ".join(cells) + " |")
-    for line in missing:
-        print(f"\n{line}")
-    return 1 if missing else 0
+    return report_missing(missing)
 
 
 if __name__ == "__main__":
