@@ -249,10 +249,41 @@ CONVERTER_PROBES = ["v(range)", "v(code5)", "v(code4)", "v(code3)", "v(code2)", 
                     "v(done)", "v(xdut.held)", "v(xdut.amp)", "v(xdut.sig)", "v(xdut.ramp)", "v(cdec)"]
 
 
-def converter_job(corner, levels, mode, name, vvp, probes=(), stop=None):
+def metered_top(source=ROOT / "spice" / "pumrange.spice"):
+    """The converter top as pumrange_metered, each block's vdd through its own 0 V source vmeter_<instance>.
+
+    Returns the subcircuit text and the metered instances in netlist order.
+    """
+    lines, metered, instance, inside = [], [], None, False
+    for line in Path(source).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "pumrange"]:
+            inside = True
+            lines.append(" ".join([".subckt", "pumrange_metered"] + words[2:]))
+            continue
+        if not inside:
+            continue
+        if words[:1] == [".ends"]:
+            meters = [f"vmeter_{name} vdd vdd_{name} 0" for name in metered]
+            return "\n".join(lines + ["", "* supply meters"] + meters + [".ends pumrange_metered"]) + "\n", metered
+
+        if words and words[0].lower().startswith("x"):
+            instance = words[0]
+        elif not (words and words[0].startswith("+")):
+            instance = None
+        if instance and "vdd" in words:
+            words = [f"vdd_{instance}" if word == "vdd" else word for word in words]
+            line = " ".join(words)
+            if instance not in metered:
+                metered.append(instance)
+        lines.append(line)
+    raise SimulationError(f"{source} holds no whole pumrange subcircuit")
+
+
+def converter_job(corner, levels, mode, name, vvp, probes=(), stop=None, top="pumrange", extra=""):
     timing = Timing.settled()
-    body = (pins(corner, levels, timing)
-            + "\n* CONVERTER\nxdut vin vref ibias clk trk bps rst8 amp8 selamp rramp rwin cwin rdec cdec vdd 0 pumrange\n\n"
+    body = (pins(corner, levels, timing) + extra
+            + f"\n* CONVERTER\nxdut vin vref ibias clk trk bps rst8 amp8 selamp rramp rwin cwin rdec cdec vdd 0 {top}\n\n"
             + logic(corner, mode, vvp))
     stop = stop or timing.output_time(len(levels) - 1) + 20e-9
     probes = list(probes) + CONVERTER_PROBES

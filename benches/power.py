@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from benches.converter import (FRAME_CLOCKS, ROOT, Corner, SimulationError, Timing, converter_job,
-                               converter_results, run_deck)
+                               converter_results, metered_top, run_deck)
 
 LEVELS = (0.06, 0.5)  # one frame at each gain
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
@@ -101,8 +101,11 @@ def main():
     start, stop = timing.frame_edge(0, 0), timing.frame_edge(len(LEVELS) - 1, FRAME_CLOCKS)
 
     netlist, target = gate_netlist(folder, start)
+    top, blocks = metered_top()
+    meters = [f"i(v.xdut.vmeter_{block})" for block in blocks]
     waves = run_deck(*converter_job(corner, list(LEVELS), "auto", "power", target,
-                                    probes=["i(vsupply)", "i(vreference)", "v(ibias)"], stop=stop + 20e-9))
+                                    probes=["i(vsupply)", "i(vreference)", "v(ibias)"] + meters, stop=stop + 20e-9,
+                                    top="pumrange_metered", extra="\n* CONVERTER WITH SUPPLY METERS\n" + top))
 
     results = converter_results(corner, waves, list(LEVELS))
     supply = -average(waves, "i(vsupply)", start, stop) * corner.vdd
@@ -112,6 +115,10 @@ def main():
     if unannotated:
         raise SimulationError(f"{unannotated} logic pins have no simulated activity")
 
+    # each block's share of the vdd pin
+    for block, meter in zip(blocks, meters):
+        share = round(average(waves, meter, start, stop) * corner.vdd * 1e6, 3) + 0.0  # no "-0.000"
+        print(f"vdd_{block[1:]}_uw = {share:.3f}")
     print(f"analog_vdd_uw = {supply * 1e6:.3f}")
     print(f"vref_uw = {reference * 1e6:.3f}")
     print(f"ibias_uw = {bias * 1e6:.3f}")

@@ -49,6 +49,11 @@ meas tran out_final find v(out) at=36.25u
 
 let error = 100 * abs(out_end - out_final) / abs(out_final - out_start)
 echo "error_pct = $&error"
+
+* waveform for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata settling.data v(out)
 .endc
 
 .end

@@ -120,3 +120,31 @@ def test_garbled_or_missing_waveforms_fail(tmp_path):
         read_waveforms(path)
     with pytest.raises(SimulationError):
         read_waveforms(tmp_path / "absent.data")
+
+
+# SUPPLY METERS
+def test_metered_top_meters_each_block_on_vdd(tmp_path):
+    from benches.converter import metered_top
+
+    source = tmp_path / "top.spice"
+    source.write_text("* top\n.subckt pumrange a b vdd vss\nxone a n1 vdd vss one\nxtwo n1 b\n"
+                      "+ vdd vss two\nxref b vss three\ncw a vss 1f\n.ends pumrange\n")
+    text, blocks = metered_top(source)
+    assert blocks == ["xone", "xtwo"]
+    assert "xone a n1 vdd_xone vss one" in text
+    assert "+ vdd_xtwo vss two" in text
+    assert "xref b vss three" in text
+    assert "vmeter_xone vdd vdd_xone 0" in text and "vmeter_xtwo vdd vdd_xtwo 0" in text
+    assert text.splitlines()[0] == ".subckt pumrange_metered a b vdd vss"
+
+
+def test_metered_top_without_the_subcircuit_fails(tmp_path):
+    from benches.converter import metered_top
+
+    source = tmp_path / "top.spice"
+    source.write_text(".subckt other a vdd\nx1 a vdd one\n.ends\n")
+    with pytest.raises(SimulationError):
+        metered_top(source)
+    source.write_text(".subckt pumrange a vdd\nx1 a vdd one\n")
+    with pytest.raises(SimulationError):
+        metered_top(source)
