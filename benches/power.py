@@ -1,24 +1,12 @@
 """Power bench: the converter in auto mode with the synthesised control netlist in the loop."""
 
-import os
-import subprocess
 import sys
-from pathlib import Path
 
-from benches.converter import (FRAME_CLOCKS, ROOT, Corner, SimulationError, Timing, converter_job,
-                               converter_results, run_deck)
+from benches.converter import (FRAME_CLOCKS, Corner, SimulationError, Timing, converter_job, converter_results,
+                               run_deck)
+from benches.synthesis import CELL_DEFINES, CELL_MODELS, LIBERTY, run, synthesise_control
 
 LEVELS = (0.06, 0.5)  # one frame at each gain
-CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
-LIBERTY = CELLS / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
-
-SYNTHESIS = """read_verilog -sv {source}
-synth -top pumrange_control -flatten
-dfflibmap -liberty {liberty}
-abc -liberty {liberty}
-opt_clean
-write_verilog -noattr -noexpr {netlist}
-"""
 
 # The wrapper keeps the control's port order and dumps the netlist's activity for OpenSTA.
 WRAPPER = """`timescale 1ns / 1ps
@@ -48,24 +36,13 @@ report_power
 """
 
 
-def run(command, folder, name):
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, env={**os.environ, "TMPDIR": "/tmp"})
-    (Path(folder) / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SimulationError(f"{name} failed: {(result.stdout + result.stderr).strip()[-300:]}")
-    return result.stdout
-
-
 def gate_netlist(folder, start):
-    netlist = folder / "pumrange_control_gates.v"
-    (folder / "synth.ys").write_text(SYNTHESIS.format(source=ROOT / "rtl" / "pumrange_control.sv",
-                                                       liberty=LIBERTY, netlist=netlist))
-    run(["yosys", "-q", "synth.ys"], folder, "synth")
+    netlist = synthesise_control(folder)
     wrapper = WRAPPER.replace("START", f"{start * 1e9:.3f}")
     (folder / "power_top.v").write_text(wrapper)
     target = folder / "power_top"
-    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0.1", "-o", str(target), "power_top.v", str(netlist),
-         str(CELLS / "verilog" / "primitives.v"), str(CELLS / "verilog" / "sky130_fd_sc_hd.v")], folder, "iverilog")
+    run(["iverilog", "-g2012", *CELL_DEFINES, "-o", str(target), "power_top.v", str(netlist),
+         *(str(path) for path in CELL_MODELS)], folder, "iverilog")
     return netlist, target
 
 
