@@ -96,14 +96,19 @@ def convert_sequence(levels, figures, mode="auto"):
     """Range and code of consecutive frames from reset, with the selector's drop and hold-off.
 
     A sample above the threshold selects gain 1 in its own frame. After RETURN_FRAMES consecutive
-    samples below it, each converted at gain 1, the next frame is at gain 8 again.
+    samples below it, each converted at gain 1, the next frame is at gain 8 again. `mode` is one mode
+    for every frame or a list with one mode a frame. A forced frame leaves the selector on its own
+    range with the count cleared, which is where auto mode resumes.
     """
+    modes = [mode] * len(levels) if isinstance(mode, str) else list(mode)
+    if len(modes) != len(levels):
+        raise ValueError(f"{len(modes)} modes for {len(levels)} frames")
     selector_gain1, below = False, 0
     results = []
-    for vin in levels:
-        result = convert(vin, figures, mode, selector_gain1)
+    for vin, frame_mode in zip(levels, modes):
+        result = convert(vin, figures, frame_mode, selector_gain1)
         results.append(result)
-        if mode != "auto":
+        if frame_mode != "auto":
             selector_gain1, below = bool(result[0]), 0
         elif held(vin, figures) > figures.threshold:
             selector_gain1, below = True, 0
