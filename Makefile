@@ -1,7 +1,7 @@
 PYTHON ?= .venv/bin/python
 BUILD := build
 
-.PHONY: all setup rtl layout convert signoff test check crossings edges clean
+.PHONY: all setup rtl layout flow convert signoff test check crossings edges clean
 
 all: rtl
 
@@ -28,6 +28,11 @@ layout: $(BUILD)/gds/gain8.gds
 $(BUILD)/gds/gain8.gds: scripts/layout/gain8.tcl
 	@mkdir -p $(dir $@)
 	GAIN8_OUT=$(dir $@) magic -dnull -noconsole -rcfile $(MAGICRC) $<
+
+# CONTROL LOGIC FLOW
+# The stock OpenROAD flow on sky130hd, then OpenSTA at each library corner. Set NUM_CORES to hold it to fewer cores.
+flow:
+	scripts/flow.sh $(BUILD)/flow
 
 # MAIN JOB
 convert: setup rtl layout

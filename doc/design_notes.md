@@ -6,6 +6,22 @@ Each failure met while building pumrange, with its cause and the fix. A figure h
 
 - The output register first took the count as it stood before the output edge, so a trip seen on the 80th evaluation was lost and every code came out one count low. The last ramp sample arrives on the output edge itself. The result is now formed from the count including that sample (`final_counts`, `final_tripped`).
 
+## Control logic flow
+
+`scripts/flow.sh` (`make flow`) takes the control through the stock OpenROAD flow on sky130hd and then times the routed netlist with OpenSTA once for each library corner, with the flow's extracted parasitics and the same SDC. The logic_flow bench runs it into its own folder and reads the detailed router's DRC report, the antenna check after routing and the two timing reports. The SDC puts a 5% derate on every delay (0.95 early, 1.05 late).
+
+- We use the -40 C views for both corners, ss at 1.60 V and ff at 1.95 V. At 1.6 V the ss cells are slower cold than hot (a dfrtp_1 clock-to-output of 0.59 ns at -40 C against 0.57 ns at 100 C), so the cold view covers the 0 to 100 C range of the specification.
+- `rdec` and `cdec` are constrained from the falling edge on which the comparators evaluate, with 40 ns allowed for the decision. `mode` and every output have 25 ns, a fifth of the clock. `rst_n` is a false path, because its release is synchronised inside.
+- The worst hold check is the removal of the synchroniser's reset at the registers it clears. The flow repairs hold with both corners loaded and a 0.1 ns margin.
+- The tie cell that feeds the synchroniser's first stage is padded by one site on each side before every legalisation (`flow/tie_padding.tcl`), because a `conb_1` beside some cells breaks npc.2 on sky130hd. The platform's KLayout deck, run by hand with its front-end rules switched on, found no error on the layout with or without the padding. Neither that run nor an LVS is part of the bench.
+
+| Figure (logic_flow bench, 3 cores) | Slow | Fast |
+| --- | --- | --- |
+| Worst setup slack | 20.28 ns | 22.03 ns |
+| Worst hold slack | 0.133 ns | 0.101 ns |
+
+The route ends with no DRC violation (37 to 94 after the first passes of the router) and no antenna violation. The block has 375 placed cells besides fill, 2998 um2 at 44% utilisation, and the flow takes about 1.5 minutes on 3 cores. No step of the flow has failed on this design.
+
 ## Converter bench
 
 - The co-simulated control saw no ports at all (d_cosim warned of 6/0 inputs and 16/0 outputs) with the RTL compiled to `pumrange_control.vvp` and `sim_args` naming `pumrange_control`. Compiled to a file with no extension, as in ngspice's own Icarus examples, every port was found, so the benches compile it that way.
