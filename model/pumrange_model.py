@@ -2,12 +2,198 @@
 
 from dataclasses import dataclass, field
 import math
+import random
 
 PEDESTAL_COUNTS = 16
 LATENCY_COUNTS = 1
 RAMP_COUNTS = 80
 FULL_CODE = 63
 RETURN_FRAMES = 4  # conversions below the threshold, at gain 1, before the selector returns to gain 8
+LSB_GAIN1 = 0.0125  # input-referred count at gain 1 (V)
+LSB_GAIN8 = LSB_GAIN1 / 8
+BOLTZMANN = 1.380649e-23  # J/K
+ZERO_CELSIUS = 273.15  # K
+
+
+def finite(*values):
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"block figure is not a finite number: {value!r}")
+
+
+def interpolate(table, level):
+    """Value of a table at a level, linear between the measured levels and flat beyond them."""
+    points = sorted(table.items())
+    if level <= points[0][0]:
+        return points[0][1]
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if level <= x1:
+            return y0 + (y1 - y0) * (level - x0) / (x1 - x0)
+    return points[-1][1]
+
+
+def line_fit(points):
+    """Least-squares slope and intercept of (x, y) points."""
+    count = len(points)
+    if count < 2:
+        raise ValueError("a line needs two points")
+    mean_x = sum(x for x, _ in points) / count
+    mean_y = sum(y for _, y in points) / count
+    spread = sum((x - mean_x) ** 2 for x, _ in points)
+    if spread == 0:
+        raise ValueError("a line needs two distinct levels")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
+    return slope, mean_y - slope * mean_x
+
+
+# GAIN-8 STAGE
+def stage_gain(sampling, feedback, parasitic, ota_gain):
+    """Closed-loop gain (V/V) of the charge-transfer stage: G = (Cs/Cf) / (1 + (Cs + Cf + Cp) / (A Cf))."""
+    return (sampling / feedback) / (1 + (sampling + feedback + parasitic) / (ota_gain * feedback))
+
+
+def pedestal(tap, ota_offset, injection):
+    """Stage output at vin = 0 (V): the reset level, tap plus OTA offset, and the reset switch's charge over Cf."""
+    return tap + ota_offset + injection
+
+
+@dataclass
+class Stage:
+    """Gain-8 stage from its capacitors and the OTA's open-loop gain at each output level.
+
+    Charge on the summing node is kept from the end of reset, where the output sits at reset_level,
+    so Vout = reset_level + injection + (Cs/Cf) vin - (Cs + Cf + Cp)/Cf E(Vout), with E the OTA
+    input that moves its output from reset_level to Vout, the integral of 1/A. With a constant A
+    the slope is stage_gain().
+    """
+
+    sampling: float  # Cs, sampling units with their own fringe (F)
+    feedback: float  # Cf (F)
+    parasitic: float  # Cp, the rest of the summing node (F)
+    ota_gain: dict  # output level (V) -> open-loop gain (V/V)
+    reset_level: float  # output in reset, tap plus OTA offset (V)
+    injection: float = 0.0  # output step from the reset switch's charge (V)
+
+    def check(self):
+        finite(self.sampling, self.feedback, self.parasitic, self.reset_level, self.injection)
+        if not self.ota_gain:
+            raise ValueError("the OTA gain table is empty")
+        finite(*self.ota_gain.keys(), *self.ota_gain.values())
+        if self.sampling <= 0 or self.feedback <= 0 or self.parasitic < 0:
+            raise ValueError("capacitors must be positive")
+        if min(self.ota_gain.values()) <= 1:
+            raise ValueError("the OTA gain must exceed 1")
+
+    def input_error(self, output):
+        """OTA input (V) that moves its output from the reset level to `output`, with A linear between levels."""
+        low, high = sorted((self.reset_level, output))
+        points = sorted(self.ota_gain.items())
+        edges = [(-math.inf, points[0][1])] + points + [(math.inf, points[-1][1])]
+        total = 0.0
+        for (x0, y0), (x1, y1) in zip(edges, edges[1:]):
+            start, stop = max(low, x0), min(high, x1)
+            if stop <= start:
+                continue
+            if y0 == y1:
+                total += (stop - start) / y0
+            else:
+                slope = (y1 - y0) / (x1 - x0)
+                total += math.log((y0 + slope * (stop - x0)) / (y0 + slope * (start - x0))) / slope
+        return total if output >= self.reset_level else -total
+
+    def output(self, vin):
+        load = (self.sampling + self.feedback + self.parasitic) / self.feedback
+        ideal = self.reset_level + self.injection + self.sampling / self.feedback * vin
+        output = ideal
+        for _ in range(50):
+            previous, output = output, ideal - load * self.input_error(output)
+            if abs(output - previous) < 1e-12:
+                return output
+        raise ValueError(f"the stage output at {vin} V does not settle")
+
+    def small_signal_gain(self, level):
+        return stage_gain(self.sampling, self.feedback, self.parasitic, interpolate(self.ota_gain, level))
+
+
+# RAMP
+def ramp_step(ramp):
+    """Least-squares rise of the ramp from one evaluation to the next (V)."""
+    return line_fit(list(enumerate(ramp)))[0]
+
+
+def ramp_curvature(ramp):
+    """Quadratic term of the ramp against the evaluation index (V per count squared).
+
+    The indices are centred, so x^2 less its mean is orthogonal to the constant and linear terms.
+    """
+    centre = (len(ramp) - 1) / 2
+    squares = [(index - centre) ** 2 for index in range(len(ramp))]
+    mean_square = sum(squares) / len(squares)
+    basis = [square - mean_square for square in squares]
+    return sum(b * v for b, v in zip(basis, ramp)) / sum(b * b for b in basis)
+
+
+def ramp_bow(ramp):
+    """Largest distance of the ramp from its least-squares line (V)."""
+    slope, intercept = line_fit(list(enumerate(ramp)))
+    return max(abs(value - (intercept + slope * index)) for index, value in enumerate(ramp))
+
+
+# RANGE COMPARATOR
+def range_threshold(held_tap, comparator_offset):
+    """Held voltage at which the range comparator flips (V)."""
+    return held_tap + comparator_offset
+
+
+# NOISE
+def ktc_noise(capacitance, temperature):
+    """rms voltage sampled on a capacitor (V), temperature in C."""
+    return math.sqrt(BOLTZMANN * (temperature + ZERO_CELSIUS) / capacitance)
+
+
+def thermal_density(resistance, temperature):
+    """Open-circuit thermal noise of a resistor (V/sqrt(Hz)), temperature in C."""
+    return math.sqrt(4 * BOLTZMANN * (temperature + ZERO_CELSIUS) * resistance)
+
+
+def integrated_noise(frequency, density, start, stop):
+    """rms (V) of a noise density (V/sqrt(Hz)) from start to stop, trapezoids of the power density."""
+    if len(frequency) != len(density) or len(frequency) < 2:
+        raise ValueError("a noise spectrum needs matching frequency and density columns")
+    finite(*frequency, *density)
+    if any(b <= a for a, b in zip(frequency, frequency[1:])) or frequency[0] <= 0:
+        raise ValueError("noise frequencies must be positive and rise")
+    if any(value < 0 for value in density):
+        raise ValueError("a noise density cannot be negative")
+    if start < frequency[0] or stop > frequency[-1] or stop <= start:
+        raise ValueError(f"the spectrum from {frequency[0]} to {frequency[-1]} Hz does not cover {start} to {stop} Hz")
+    total = 0.0
+    for (f0, d0), (f1, d1) in zip(zip(frequency, density), zip(frequency[1:], density[1:])):
+        low, high = max(f0, start), min(f1, stop)
+        if high <= low:
+            continue
+        power = [d0 * d0 + (d1 * d1 - d0 * d0) * (f - f0) / (f1 - f0) for f in (low, high)]
+        total += (high - low) * (power[0] + power[1]) / 2
+    return math.sqrt(total)
+
+
+def rms_sum(*terms):
+    finite(*terms)
+    return math.sqrt(sum(term * term for term in terms))
+
+
+def noise_gain8(sampled, amplifier_output, preamplifier, gain):
+    """Input-referred rms at gain 8 (V).
+
+    The charge frozen on the summing node when the reset opens refers to the input directly, while the
+    OTA's noise during amplify and the preamplifier's noise sit at the stage output.
+    """
+    return rms_sum(sampled, amplifier_output / gain, preamplifier / gain)
+
+
+def noise_gain1(held, preamplifier):
+    """Input-referred rms at gain 1 (V): the sample on the hold capacitor and the preamplifier."""
+    return rms_sum(held, preamplifier)
 
 
 @dataclass
@@ -21,6 +207,7 @@ class BlockFigures:
     threshold: float  # held voltage at which the range comparator flips (V)
     trip_offset_held: dict = field(default_factory=dict)  # signal level (V) -> trip offset (V)
     trip_offset_amp: dict = field(default_factory=dict)
+    stage: Stage = None  # large-signal stage in place of stage_gain and pedestal
 
     def check(self):
         if len(self.ramp_at_decision) != RAMP_COUNTS:
@@ -35,17 +222,8 @@ class BlockFigures:
             raise ValueError("an offset table is empty")
         if any(b <= a for a, b in zip(self.ramp_at_decision, self.ramp_at_decision[1:])):
             raise ValueError("ramp samples must rise")
-
-
-def interpolate(table, level):
-    """Trip offset at a signal level, linear between the measured levels."""
-    points = sorted(table.items())
-    if level <= points[0][0]:
-        return points[0][1]
-    for (x0, y0), (x1, y1) in zip(points, points[1:]):
-        if level <= x1:
-            return y0 + (y1 - y0) * (level - x0) / (x1 - x0)
-    return points[-1][1]
+        if self.stage is not None:
+            self.stage.check()
 
 
 def held(vin, figures):
@@ -53,6 +231,8 @@ def held(vin, figures):
 
 
 def amplified(vin, figures):
+    if figures.stage is not None:
+        return figures.stage.output(vin)
     return figures.pedestal + figures.stage_gain * vin
 
 
@@ -121,3 +301,50 @@ def code_error(measured, predicted):
     range_errors = sum(1 for (mr, _), (pr, _) in zip(measured, predicted) if mr != pr)
     worst = max(abs(mc - pc) for (_, mc), (_, pc) in zip(measured, predicted))
     return range_errors, worst
+
+
+# CODE DENSITY
+def code_density(figures, mode, low, high, samples_per_lsb, noise, seed):
+    """Histogram of the 64 codes for a slow ramp of inputs from low to high at a forced gain.
+
+    Inputs are spaced by 1/samples_per_lsb of the nominal count of the range and placed at the
+    centres of their steps, and each gets an input-referred gaussian noise of rms `noise` (V)
+    drawn from `seed`.
+    """
+    if mode not in ("gain1", "gain8"):
+        raise ValueError(f"code density needs a forced gain, not {mode!r}")
+    finite(low, high, noise)
+    if noise < 0 or high <= low or samples_per_lsb < 1:
+        raise ValueError("code density needs low < high, a positive sample rate and a noise of at least 0")
+    figures.check()
+    lsb = LSB_GAIN1 if mode == "gain1" else LSB_GAIN8
+    spacing = lsb / samples_per_lsb
+    generator = random.Random(seed)
+    histogram = [0] * (FULL_CODE + 1)
+    for index in range(int(round((high - low) / spacing))):
+        vin = low + (index + 0.5) * spacing + (generator.gauss(0.0, noise) if noise else 0.0)
+        histogram[convert(vin, figures, mode)[1]] += 1
+    return histogram
+
+
+def linearity(histogram, samples_per_lsb):
+    """DNL and endpoint INL (LSB) and gain error (%) from a code-density histogram.
+
+    The end codes take every input beyond the range and are left out. DNL is each inner code's
+    width against the mean inner width. INL is the running sum of DNL at each code transition,
+    the distance from the line through the first and last inner transitions (endpoint INL).
+    The gain error is the converter's codes per volt against the nominal, from the mean inner width.
+    """
+    if len(histogram) != FULL_CODE + 1:
+        raise ValueError(f"a histogram has {FULL_CODE + 1} codes, got {len(histogram)}")
+    if histogram[0] == 0 or histogram[-1] == 0:
+        raise ValueError("the input ramp must reach both end codes")
+    inner = histogram[1:-1]
+    mean = sum(inner) / len(inner)
+    dnl = [count / mean - 1 for count in inner]
+    inl, running = [0.0], 0.0
+    for value in dnl:
+        running += value
+        inl.append(running)
+    return {"dnl": max(abs(value) for value in dnl), "inl": max(abs(value) for value in inl),
+            "gain_error_pct": 100 * (samples_per_lsb / mean - 1), "dnl_codes": dnl, "inl_transitions": inl}

@@ -113,3 +113,28 @@ The least margins are the reset phase margin (56.9 degrees at ss_cold_rc_low, ag
 - The model took its ramp from the first frame after power-up. At ss, 1.62 V, 100 C the reference was still settling there, so the model predicted the same wrong code as the converter and convert_code passed. The model's ramp run now starts its ramp one frame after the 20 us start-up limit.
 
 - The first trip runs took the comparator's trip point on a slow bench ramp (0.5 mV a clock), which is not the slope the comparator sees in the converter. They now use a bench sawtooth at the real 12.5 mV a clock around each evaluation, whose level at the evaluation advances by 0.5 mV a clock.
+
+## Model
+
+The model bench (`python3 -m benches.model`) takes every parameter of the frame equations from its own runs at the corner, with the extracted gain-8 stage. The sampling, feedback and summing-node capacitances are read from the extracted netlist and each MIM size is valued by an AC run of the kit's device. The open-loop gain comes from the stage in amplify with the loop broken at out/fb at six output levels from 0.2 to 1.05 V, and the model integrates 1/A between the reset level and the output. The ramp and the trip runs are those of the convert bench, at two levels for each gain. The range threshold is a bisection of the input with both track-and-holds and the divider. The model then converts slow input ramps at each forced gain, 2000 inputs a count with seeded noise, and DNL and INL come from the code density with both end codes left out. INL is endpoint INL.
+
+Noise is estimated from `.noise` runs, because ngspice's devices are silent in transient. The terms are the noise across the sampling units in reset, which the opening reset freezes on the summing node, the OTA's output noise in amplify, and the ramp comparator's preamplifier referred to its input, each integrated from 1 kHz to 10 GHz. The held sample does not reach the code at gain 8, so the hold capacitor's noise is counted at gain 1 only.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| dnl_gain1_lsb | 0.015 | 0.012 | 0.013 |
+| dnl_gain8_lsb | 0.019 | 0.028 | 0.028 |
+| inl_gain1_lsb | 0.027 | 0.028 | 0.027 |
+| inl_gain8_lsb | 0.041 | 0.029 | 0.041 |
+| noise_gain8_lsb (estimate) | 0.212 | 0.189 | 0.250 |
+| gain_agreement_pct | 0.033 | 0.001 | 0.002 |
+| model_stage_gain | 7.9845 | 7.9859 | 7.9823 |
+| transistor_stage_gain | 7.9871 | 7.9858 | 7.9822 |
+| ota_gain_db at 0.6 V out | 81.6 | 82.0 | 80.6 |
+| ramp_step_mv | 12.764 | 12.759 | 12.754 |
+
+The figures are from `signoff sim signoff/pumrange.toml model --corner CORNER` at each corner. A run takes about 3 minutes of wall time and 9 CPU minutes on an idle machine.
+
+- The stage's finite-gain error was first integrated with trapezoids on a grid that moved with the output. That left an error of about 1e-4 on the slope, as large as the OTA gain term it had to show. The integral of 1/A is now exact for A linear between the measured levels.
+- With 500 inputs a count, DNL read 0.040 and 0.048 LSB at tt, and almost all of it was the scatter of the noise draw (0.003 LSB with the noise set to zero). 2000 inputs a count bring the scatter to about 0.02 LSB.
+- The noise at gain 8 is 0.19 to 0.25 LSB rms, inside the specification's 0.3 LSB but above the 0.15 LSB of the noise budget (pumrange architecture, Error budgets). The largest term is the noise frozen on the summing node when the reset opens, 262 to 355 uV input-referred against 63 to 84 uV for kT/C of the array alone. It is the OTA's white noise, about 80 nV/sqrt(Hz) at the input, over the reset loop's 5.6 MHz. A larger OTA tail or a narrower reset bandwidth would lower it. Neither was tried, because the row is met.
