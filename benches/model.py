@@ -4,6 +4,7 @@ Noise is an estimate from .noise runs of each block held in one phase, because n
 silent in transient. INL is endpoint INL, from the running sum of DNL.
 """
 
+import json
 import math
 import os
 import re
@@ -607,10 +608,17 @@ def main():
     gain1_noise = noise_gain1(held_noise, preamplifier_noise)
 
     # CODE DENSITY
-    gain1 = linearity(code_density(figures, "gain1", -4 * LSB_GAIN1, 70 * LSB_GAIN1, SAMPLES_PER_LSB,
-                                   gain1_noise, SEED), SAMPLES_PER_LSB)
-    gain8 = linearity(code_density(figures, "gain8", -4 * LSB_GAIN8, 70 * LSB_GAIN8, SAMPLES_PER_LSB,
-                                   gain8_noise, SEED + 1), SAMPLES_PER_LSB)
+    histograms = {"gain1": code_density(figures, "gain1", -4 * LSB_GAIN1, 70 * LSB_GAIN1, SAMPLES_PER_LSB,
+                                        gain1_noise, SEED),
+                  "gain8": code_density(figures, "gain8", -4 * LSB_GAIN8, 70 * LSB_GAIN8, SAMPLES_PER_LSB,
+                                        gain8_noise, SEED + 1)}
+    gain1 = linearity(histograms["gain1"], SAMPLES_PER_LSB)
+    gain8 = linearity(histograms["gain8"], SAMPLES_PER_LSB)
+
+    # the histograms, for the datasheet's transfer curve
+    (Path(corner.folder) / "code_density.json").write_text(json.dumps({
+        mode: {"low_v": -4 * lsb, "spacing_v": lsb / SAMPLES_PER_LSB, "histogram": histograms[mode]}
+        for mode, lsb in (("gain1", LSB_GAIN1), ("gain8", LSB_GAIN8))}))
 
     results = [
         ("dnl_gain1_lsb", gain1["dnl"]),
