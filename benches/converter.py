@@ -153,7 +153,8 @@ wrdata {data_file} {" ".join(probes)}
 
 
 # RUNS
-def run_deck(folder, name, text):
+def run_ngspice(folder, name, text):
+    """Run one deck in batch, keep its log, and return what it printed; any error fails the run."""
     folder = Path(folder)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / f"{name}.sp").write_text(text)
@@ -163,7 +164,12 @@ def run_deck(folder, name, text):
     errors = [line for line in output.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
     if result.returncode != 0 or errors:
         raise SimulationError(f"{name}: ngspice failed ({result.returncode}): " + "; ".join(errors[:3]))
-    return read_waveforms(folder / f"{name}.data")
+    return result.stdout
+
+
+def run_deck(folder, name, text):
+    run_ngspice(folder, name, text)
+    return read_waveforms(Path(folder) / f"{name}.data")
 
 
 def read_waveforms(path):

@@ -8,7 +8,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -16,8 +15,8 @@ from pathlib import Path
 
 from benches.convert import (TRIP_SETTLE, model_ramp_timing, ramp_at_evaluations, ramp_job, trip_job,
                              trip_offset)
-from benches.converter import (RAMP_EDGE, SPICEINIT, Corner, SimulationError, Timing, compile_control,
-                               read_waveforms, run_deck, value_at)
+from benches.converter import (RAMP_EDGE, Corner, SimulationError, Timing, compile_control, read_waveforms,
+                               run_deck, run_ngspice, value_at)
 from model.pumrange_model import (LSB_GAIN1, LSB_GAIN8, BlockFigures, Stage, code_density, integrated_noise,
                                   ktc_noise, line_fit, linearity, noise_gain1, noise_gain8, pedestal,
                                   ramp_bow, ramp_curvature, ramp_step, range_threshold, thermal_density)
@@ -223,16 +222,7 @@ def printed_figures(output, names):
 
 
 def run_printing(folder, name, text, names):
-    folder = Path(folder)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(output)
-    errors = [line for line in output.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        raise SimulationError(f"{name}: ngspice failed ({result.returncode}): " + "; ".join(errors[:3]))
-    return printed_figures(result.stdout, names)
+    return printed_figures(run_ngspice(folder, name, text), names)
 
 
 def read_noise(path):
