@@ -106,14 +106,31 @@ def line(row, measured, status, pending):
     return f"| {row['name']} | {bound} | " + " | ".join(cells) + f" | {bench}, {netlist} | {shown} |"
 
 
-def table(configuration, value_file, report_file, pending_file):
+def summary_line(row, measured, status, pending):
+    """The same row as line(), with one spread over every corner or sample in place of the columns."""
+    cells = line(row, measured, status, pending).split(" | ")
+    figure = spread([value for _, value in measured]) if measured else ""
+    if measured and row.get("samples"):
+        figure += f" ({len(measured)} samples)"
+    elif len({where for where, _ in measured}) > 1:
+        figure += f" ({len(measured)} corners)"
+    elif measured:
+        figure += f" ({measured[0][0]})"
+    return " | ".join(cells[:2] + [figure] + cells[-2:])
+
+
+def table(configuration, value_file, report_file, pending_file, summary=False):
     measured, status, pending = values(value_file), statuses(report_file), pending_rows(pending_file)
-    lines = ["| Row | Limit | tt | ss_cold | ff_hot | Mismatch at tt | Bench, netlist | Status |",
-             "|---|---|---|---|---|---|---|---|"]
+    if summary:
+        lines = ["| Row | Limit | Figure | Bench, netlist | Status |", "|---|---|---|---|---|"]
+    else:
+        lines = ["| Row | Limit | tt | ss_cold | ff_hot | Mismatch at tt | Bench, netlist | Status |",
+                 "|---|---|---|---|---|---|---|---|"]
     for row in rows(configuration):
         if row["name"] not in status and not row.get("stretch"):
             raise TableError(f"the report has no item for row {row['name']}")
-        lines.append(line(row, measured.get(row["name"], []), status.get(row["name"]), pending))
+        printer = summary_line if summary else line
+        lines.append(printer(row, measured.get(row["name"], []), status.get(row["name"]), pending))
     return "\n".join(lines)
 
 
@@ -121,11 +138,12 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--configuration", default="signoff/pumrange.toml")
     parser.add_argument("--run", default="build/signoff/pumrange", help="the sign-off run's folder")
+    parser.add_argument("--summary", action="store_true", help="one figure column, the spread over corners")
     arguments = parser.parse_args()
     run = Path(arguments.run)
     try:
         print(table(arguments.configuration, run / "spec" / "values.csv", run / "report.json",
-                    Path(arguments.configuration).parent / "pending"))
+                    Path(arguments.configuration).parent / "pending", arguments.summary))
     except (OSError, TableError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet_table: {error}", file=sys.stderr)
         sys.exit(1)

@@ -59,3 +59,9 @@ def test_garbled_value_and_unknown_status_fail(tmp_path):
         table(*write(tmp_path, "gain_row,tt,eight,V/V,schematic\n", {"gain_row": "pass", "gain_mismatch": "pass"}))
     with pytest.raises(TableError):
         table(*write(tmp_path, "gain_row,tt,8.0,V/V,schematic\n", {"gain_row": "maybe", "gain_mismatch": "pass"}))
+
+
+def test_summary_spreads_over_corners(tmp_path):
+    values = "gain_row,ff_hot,7.98,V/V,schematic\ngain_row,tt,8.01,V/V,schematic\n"
+    lines = table(*write(tmp_path, values, {"gain_row": "pass", "gain_mismatch": "pass"}), summary=True).splitlines()
+    assert lines[2] == "| gain_row | 7.88 to 8.12 V/V | 7.98 to 8.01 (2 corners) | gain, extracted gain8 | met |"
