@@ -3,6 +3,7 @@
 import argparse
 import csv
 import json
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -10,7 +11,8 @@ from pathlib import Path
 CORNERS = ("tt", "ss_cold", "ff_hot")
 EXTRACTED_BENCHES = {"gain", "ota_loop", "settling", "hold", "startup", "convert", "power", "model"}
 NETLIST = {"logic_bench": "RTL", "logic_reset": "RTL and gates", "logic_flow": "routed gates"}
-STATUS = {"pass": "met", "fail": "missed"}
+STATUS = {"pass": "met", "fail": "missed", "reported": "reported"}
+STRETCH = {"met": "pass", "missed": "fail", "measured": "reported"}
 
 
 class TableError(RuntimeError):
@@ -46,7 +48,13 @@ def statuses(path):
         items = report["checks"]["spec"]["items"]
     except KeyError as error:
         raise TableError(f"{path} has no spec items") from error
-    return {item["name"]: item["status"] for item in items}
+    found = {item["name"]: item["status"] for item in items}
+    # stretch rows gate nothing, so the report gives them as notes of the spec check
+    for note in report["checks"]["spec"].get("notes", []):
+        match = re.match(r"stretch row (\w+), (met|missed|measured)\b", note)
+        if match:
+            found[match[1]] = STRETCH[match[2]]
+    return found
 
 
 def number(value):

@@ -29,12 +29,12 @@ stretch = true
 """
 
 
-def write(folder, values, statuses, pending=""):
+def write(folder, values, statuses, pending="", notes=()):
     (folder / "limits.toml").write_text(LIMITS)
     (folder / "pumrange.toml").write_text(f'include = "{folder / "limits.toml"}"\n')
     (folder / "values.csv").write_text("row,where,value,unit,netlist\n" + values)
     items = [{"name": name, "status": status} for name, status in statuses.items()]
-    (folder / "report.json").write_text(json.dumps({"checks": {"spec": {"items": items}}}))
+    (folder / "report.json").write_text(json.dumps({"checks": {"spec": {"items": items, "notes": list(notes)}}}))
     (folder / "pending").write_text(pending)
     return [folder / name for name in ("pumrange.toml", "values.csv", "report.json", "pending")]
 
@@ -65,3 +65,10 @@ def test_summary_spreads_over_corners(tmp_path):
     values = "gain_row,ff_hot,7.98,V/V,schematic\ngain_row,tt,8.01,V/V,schematic\n"
     lines = table(*write(tmp_path, values, {"gain_row": "pass", "gain_mismatch": "pass"}), summary=True).splitlines()
     assert lines[2] == "| gain_row | 7.88 to 8.12 V/V | 7.98 to 8.01 (2 corners) | gain, extracted gain8 | met |"
+
+
+def test_stretch_rows_take_their_status_from_the_notes(tmp_path):
+    values = "gain_row,tt,8.0,V/V,schematic\nmodel_row,tt,0.7,LSB,schematic\n"
+    notes = ["stretch row model_row, missed on the schematic: 0.7 LSB (at most 0.5) at tt"]
+    lines = table(*write(tmp_path, values, {"gain_row": "pass", "gain_mismatch": "pass"}, notes=notes)).splitlines()
+    assert lines[4] == "| model_row | at most 0.5 | 0.7 |  |  |  | model, extracted gain8 | missed, stretch |"
