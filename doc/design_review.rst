@@ -69,7 +69,9 @@ Findings on the plan
      - kT/C, the OTA and the preamplifier give 0.13 to 0.17 LSB rms at gain 8, not 0.1.
      - minor
      - Budget 0.15 LSB.
-     - noise_gain8 from .noise in the model bench, not built yet (pending list)
+     - row noise_gain8, the model bench's estimate from .noise at every corner. It reads 0.19 to 0.25 LSB,
+       above the 0.15 LSB budget and within the 0.3 LSB row, because the OTA's noise frozen on the
+       summing node at the end of reset is larger than kT/C of the array (design notes, Model)
    * - R9
      - The sign-off is 60 to 90 CPU minutes, which fits 30 minutes only spread over the cores.
      - minor

@@ -4,7 +4,7 @@ pumrange is an auto-ranging single-slope ADC for on-die power telemetry in SKY13
 
 The ramp current is set by a switched-capacitor loop rather than by the bias current. A 200 fF capacitor is charged to the 0.2 V tap and emptied once a clock, a servo sets a PMOS source to supply exactly that charge, and a copy of the source charges the 3.2 pF ramp. Each clock then adds 0.2 V x 200 fF / 3.2 pF = 12.5 mV at every process and capacitor corner, and the 0.2 V pedestal of the gain-8 stage is exactly 16 counts because it comes from the same tap.
 
-The gain-8 stage (OTA, capacitor array and switches) is drawn in Magic and simulated from its extracted netlist in every bench that uses it. The other blocks are simulated as schematics.
+The gain-8 stage (OTA, capacitor array and switches) is drawn in Magic and simulated from its extracted netlist in every bench that uses it. The other blocks are simulated as schematics. The control logic is SystemVerilog, placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -30,28 +30,66 @@ The gain-8 stage (OTA, capacitor array and switches) is drawn in Magic and simul
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of this revision (8 cores, empty HOME), which ran `signoff run signoff/gain8.toml` and `signoff run signoff/pumrange.toml`. "Extracted" means the gain-8 stage from its extracted layout with the other blocks as schematics, and "schematic" means no extracted block takes part. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 100 C, low). Mismatch runs have 20 fixed-seed samples at tt.
+Every figure below comes from one `.ci/run` on a clean clone of commit 0fc684a (8 cores, empty HOME), which ran `signoff run signoff/gain8.toml` and `signoff run signoff/pumrange.toml` and then the project's tests. "Extracted gain8" means the gain-8 stage from its extracted layout with the other blocks as schematics, and "schematic" means no extracted block takes part. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 100 C, low). Mismatch runs have 20 fixed-seed samples at tt. The table is printed by `python3 scripts/datasheet_table.py --run build/signoff/pumrange --summary` from that run, and the datasheet (doc/datasheet.md) gives the same rows corner by corner. The model rows are stretch rows, and the rows after the flow rows are our own.
 
-| Row | Limit | Figure | Netlist | Run | Status |
-|---|---|---|---|---|---|
-| stage_gain | 7.88 to 8.12 V/V | 7.983 to 8.006 | extracted | gain bench, every corner | met |
-| stage_gain_mismatch | 7.88 to 8.12 V/V | 7.978 to 8.025 | extracted | gain bench, tt, 20 samples | met |
-| ota_pm_amplify | at least 60 deg | 89.5 worst (ff_hot) | extracted | ota_loop bench, every corner | met |
-| ota_pm_reset | at least 45 deg | 58.8 worst (ff_hot) | extracted | ota_loop bench, every corner | met |
-| settling | at most 0.2 % | 0.0063 % | extracted | settling bench, ss_cold | met |
-| ramp_reference_startup | at most 20 us | 13.75 to 15.5 | schematic | ramp_reference bench, every corner | met |
-| ramp_reference_stability | at most 15 % | 2.06 worst (tt) | schematic | ramp_reference bench, every corner | met |
-| range_threshold | 65 to 95 mV | 80.1 to 80.5 | schematic | threshold bench, every corner | met |
-| range_threshold_mismatch | 65 to 95 mV | 73.9 to 84.6 | schematic | threshold bench, tt, 20 samples | met |
-| convert_range_tt | 0 errors | 0 | extracted | convert bench, tt | met |
-| convert_code_tt | at most 1 LSB | 0 | extracted | convert bench, tt | met |
-| convert_range | 0 errors | 0 | extracted | convert bench, every corner | met |
-| convert_code | at most 2 LSB | 1 worst (ff_hot) | extracted | convert bench, every corner | met |
-| power | at most 120 uW | 44.4 | extracted | power bench, tt, logic from OpenSTA | met |
-| model rows (stretch) | | not measured | | no model bench yet | pending |
-| logic bench, reset test and flow rows | | not measured | | not built yet | pending |
+| Row | Limit | Figure | Bench, netlist | Status |
+|---|---|---|---|---|
+| stage_gain | 7.88 to 8.12 V/V | 7.983 to 8.006 (3 corners) | gain, extracted gain8 | met |
+| stage_gain_mismatch | 7.88 to 8.12 V/V | 7.978 to 8.025 (20 samples) | gain, extracted gain8 | met |
+| ota_pm_amplify | at least 60 deg | 89.45 to 91.72 (3 corners) | ota_loop, extracted gain8 | met |
+| ota_pm_reset | at least 45 deg | 58.78 to 68.26 (3 corners) | ota_loop, extracted gain8 | met |
+| settling | at most 0.2 % | 0.006283 (ss_cold) | settling, extracted gain8 | met |
+| ramp_reference_startup | at most 20 us | 13.75 to 15.5 (3 corners) | ramp_reference, schematic | met |
+| ramp_reference_stability | at most 15 % | 1.087 to 2.057 (3 corners) | ramp_reference, schematic | met |
+| range_threshold | 65 to 95 mV | 80.12 to 80.51 (3 corners) | threshold, schematic | met |
+| range_threshold_mismatch | 65 to 95 mV | 73.87 to 84.65 (20 samples) | threshold, schematic | met |
+| convert_range_tt | at most 0 | 0 (tt) | convert, extracted gain8 | met |
+| convert_code_tt | at most 1 LSB | 0 (tt) | convert, extracted gain8 | met |
+| convert_range | at most 0 | 0 (3 corners) | convert, extracted gain8 | met |
+| convert_code | at most 2 LSB | 0 to 1 (3 corners) | convert, extracted gain8 | met |
+| power | at most 120 uW | 44.42 (tt) | power, extracted gain8 | met |
+| model_dnl_gain1 | at most 0.5 LSB | 0.01235 to 0.01495 (3 corners) | model, extracted gain8 | met, stretch |
+| model_dnl_gain8 | at most 0.5 LSB | 0.01908 to 0.02844 (3 corners) | model, extracted gain8 | met, stretch |
+| model_inl_gain1 | reported LSB | 0.02678 to 0.0283 (3 corners) | model, extracted gain8 | reported, stretch |
+| model_inl_gain8 | reported LSB | 0.02935 to 0.04122 (3 corners) | model, extracted gain8 | reported, stretch |
+| noise_gain8 | at most 0.3 LSB | 0.1886 to 0.2495 (3 corners) | model, extracted gain8 | met, stretch |
+| model_gain_agreement | at most 0.5 % | 0.001184 to 0.03104 (3 corners) | model, extracted gain8 | met, stretch |
+| logic_failures | at most 0 | 0 (tt) | logic_bench, RTL | met |
+| logic_drop | at least 1 | 4 (tt) | logic_bench, RTL | met |
+| logic_holdoff | at least 1 | 4 (tt) | logic_bench, RTL | met |
+| logic_modes | at least 1 | 17 (tt) | logic_bench, RTL | met |
+| logic_reset | at most 0 | 0 (tt) | logic_reset, RTL and gates | met |
+| flow_route_violations | at most 0 | 0 (tt) | logic_flow, routed gates | met |
+| flow_antenna_violations | at most 0 | 0 (tt) | logic_flow, routed gates | met |
+| flow_setup_slow | at least 0 ns | 20.28 (tt) | logic_flow, routed gates | met |
+| flow_hold_slow | at least 0 ns | 0.1334 (tt) | logic_flow, routed gates | met |
+| flow_setup_fast | at least 0 ns | 22.03 (tt) | logic_flow, routed gates | met |
+| flow_hold_fast | at least 0 ns | 0.1012 (tt) | logic_flow, routed gates | met |
+| hold_held_drift | -1 to 1 mV | 0.027 (ff_hot) | hold, extracted gain8 | met |
+| hold_held_low_drift | -1 to 1 mV | 0.9216 (ff_hot) | hold, extracted gain8 | met |
+| hold_amp_drift | -3.125 to 3.125 mV | 0.1326 (ff_hot) | hold, extracted gain8 | met |
+| track_hold_pedestal_0mv | -1 to 1 mV | -0.006861 to 0.5367 (3 corners) | track_hold, schematic | met |
+| track_hold_pedestal_80mv | -1 to 1 mV | 0.1623 to 0.7097 (3 corners) | track_hold, schematic | met |
+| track_hold_pedestal_800mv | -1 to 1 mV | 0.254 to 0.7033 (3 corners) | track_hold, schematic | met |
+| ramp_comparator_kick_sig | at most 1.25 mV | 0.007 to 0.0153 (3 corners) | ramp_comparator, schematic | met |
+| ramp_comparator_kick_ramp | at most 1.25 mV | 0.00013 to 0.00122 (3 corners) | ramp_comparator, schematic | met |
+| ramp_comparator_offset_50mv | -5 to 5 mV | 0.165 (ss_cold) | ramp_comparator, schematic | met |
+| ramp_comparator_offset_500mv | -5 to 5 mV | 0.1592 (ss_cold) | ramp_comparator, schematic | met |
+| ramp_comparator_offset_1000mv | -5 to 5 mV | 0.118 (ss_cold) | ramp_comparator, schematic | met |
+| ramp_comparator_offset_50mv_mismatch | -5 to 5 mV | -13.07 to 9.821 (20 samples) | ramp_comparator_offset, schematic | missed, pending |
+| ramp_comparator_offset_500mv_mismatch | -5 to 5 mV | -13.09 to 4.706 (20 samples) | ramp_comparator_offset, schematic | missed, pending |
+| ramp_comparator_offset_1000mv_mismatch | -5 to 5 mV | -13.1 to 4.678 (20 samples) | ramp_comparator_offset, schematic | missed, pending |
+| ramp_decision_held | at most 10 % | 0.005123 to 0.01128 (3 corners) | ramp_comparator, schematic | met |
+| ramp_slope_change | -0.5 to 0.5 % | -0.1565 (ss_cold) | ramp_reference, schematic | met |
+| bias_startup | at most 15 us | 1 to 1.006 (3 corners) | startup, extracted gain8 | met |
+| ota_startup | at most 15 us | 1.355 to 1.604 (3 corners) | startup, extracted gain8 | met |
+| ramp_reference_startup_slow_hot | at most 20 us | 10.5 (ss_cold temp=100) | ramp_reference, schematic | met |
+| ramp_reference_stability_fast_cold | at most 15 % | 8.937 (ff_hot temp=0) | ramp_reference, schematic | met |
+| vbp_ripple | at most 0.3 mV | 0.0666 to 0.1816 (3 corners) | ramp_reference, schematic | met |
 
-The conversions of the convert bench, each from power-up and reset through 1 kOhm, against the model's prediction from block runs at the same corner (extracted):
+The ramp comparator's mismatch rows are the one miss, unmet after three recorded attempts. Its input pairs and weak-inversion mirrors give 5.1 to 5.7 mV rms. A folded cascode with large regular-vt pairs held every sample within 3.4 mV, but its 0.2 pF on the ramp input slowed the ramp by 6% and moved converter codes by 4 LSB, so it was not kept. The attempts are in the design notes.
+
+The conversions of the convert bench, each from power-up and reset through 1 kOhm, against the model's prediction from block runs at the same corner (extracted gain8):
 
 | Corner | 60 mV (range, code) | predicted | 500 mV (range, code) | predicted | forced gain 8, 0.8 V then 60 mV | forced gain 8, 95 mV (predicted) |
 |---|---|---|---|---|---|---|
@@ -59,36 +97,26 @@ The conversions of the convert bench, each from power-up and reset through 1 kOh
 | ss_cold | 0, 37 | 0, 37 | 1, 39 | 1, 39 | 63, then 37 | 59 (59) |
 | ff_hot | 0, 38 | 0, 38 | 1, 40 | 1, 39 | 63, then 38 | 60 (60) |
 
-The model's figures at tt were a ramp step of 12.767 mV (2.1% above 12.5 mV, a fixed ratio that the model takes in), a stage gain of 7.987 and a pedestal of 0.2041 V. The power at tt splits into 24.9 uW from vdd for the analog blocks and drivers, 3.0 uW from vref, 0.6 uW into ibias and 15.9 uW of logic. The logic share is OpenSTA's report_power on the synthesised sky130_fd_sc_hd netlist, with the activity of that netlist co-simulated in the same frames.
+The model bench takes the stage gain from the extracted capacitors (Cs 841 fF, Cf 105.3 fF, Cp 33 fF at tt) and the OTA's open-loop gain (81.6 dB at 0.6 V out at tt), and gives 7.9845 against 7.9870 from its own transistor runs at tt. Its noise at gain 8 is 0.19 to 0.25 LSB rms, an estimate from `.noise` that is within the 0.3 LSB row but above the 0.15 LSB budget, because the OTA's noise frozen on the summing node at the end of reset is larger than kT/C of the array. The power at tt splits into 24.9 uW from vdd for the analog blocks and drivers (10.8 uW of it in the gain-8 stage and 5.1 uW in the ramp comparator), 3.0 uW from vref, 0.6 uW into ibias and 15.9 uW of logic from OpenSTA on the synthesised sky130_fd_sc_hd netlist with its co-simulated activity.
 
-Project rows of our own, from the same run:
+### Planted faults
 
-| Row | Limit | Figure | Netlist | Run | Status |
-|---|---|---|---|---|---|
-| hold_held_drift | within 1 mV | 0.027 mV | extracted | hold bench, ff_hot | met |
-| hold_held_low_drift | within 1 mV | 0.92 mV | extracted | hold bench, ff_hot | met |
-| hold_amp_drift | within 3.125 mV (0.25 count) | 0.13 mV | extracted | hold bench, ff_hot | met |
-| track_hold_pedestal at 0, 80 mV, 0.8 V | within 1 mV | 0.71 mV worst (80 mV, ff_hot) | schematic | track_hold bench, every corner | met |
-| ramp_comparator_kick_sig | at most 1.25 mV | 0.015 mV worst (ff_hot) | schematic | ramp_comparator bench, every corner | met |
-| ramp_comparator_kick_ramp | at most 1.25 mV | 0.0012 mV worst | schematic | ramp_comparator bench, every corner | met |
-| ramp_comparator_offset at 0.05, 0.5, 1.0 V | within 5 mV | 0.17, 0.16, 0.12 mV | schematic | ramp_comparator bench, ss_cold | met |
-| ramp_comparator_offset mismatch at 0.05, 0.5, 1.0 V | within 5 mV, every sample | -13.1 to 9.8, -13.1 to 4.7, -13.1 to 4.7 mV | schematic | ramp_comparator_offset bench, tt, 20 samples | missed after three recorded attempts, pending |
-| ramp_decision_held | at most 10 % | 0.011 % worst | schematic | ramp_comparator bench, every corner | met |
-| ramp_slope_change | within 0.5 % | -0.16 % | schematic | ramp_reference bench, ss_cold | met |
-| ramp_reference_startup_slow_hot | at most 20 us | 10.5 us | schematic | ramp_reference bench, ss_cold at 100 C | met |
-| ramp_reference_stability_fast_cold | at most 15 % | 8.9 % | schematic | ramp_reference bench, ff_hot at 0 C | met |
-| vbp_ripple | at most 0.3 mV | 0.18 mV worst (ss_cold) | schematic | ramp_reference bench, every corner | met |
-| bias_startup | at most 15 us | 1.01 us worst | extracted | startup bench, every corner | met |
-| ota_startup | at most 15 us | 1.60 us worst (ss_cold) | extracted | startup bench, every corner | met |
-| sum_fb_coupling | at most 0.3 fF | 0.164 fF | extracted | coupling bench of signoff/gain8.toml | met |
+Each is a patch that the fault check applies to a copy of the project, and each was caught in the same CI run.
 
-The ramp comparator's mismatch rows are the one miss. Its input pairs and weak-inversion mirrors give 5.1 to 5.7 mV rms. A folded cascode with large regular-vt pairs held every sample within 3.4 mV, but its 0.2 pF on the ramp input slowed the ramp by 6% and moved converter codes by 4 LSB, so it was not kept. The attempts are in the design notes.
+| Fault | Slip | Caught by |
+|---|---|---|
+| double_feedback_unit | the dummy above the centre of the array drawn as a second feedback unit | stage_gain, 3.995 to 4.007 |
+| short_ota_nmos | every NMOS of the OTA drawn and netlisted at 0.15 um, which lowers its open-loop gain | stage_gain, 7.223 to 7.775 |
+| fb_under_bot (gain8 configuration) | a test point on `fb` run on metal2 under the bottom-plate bus, outside the shields | sum_fb_coupling, 0.974 fF |
+| holdoff_three | the selector's hold-off set to three conversions | logic_failures, 19 |
+
+### Plots
+
+![Transfer curve, DNL and INL at tt](doc/img/linearity_tt.png)
 
 ![Conversions at tt](doc/img/conversion_tt.png)
 
-![Ramp at each evaluation, tt](doc/img/ramp_tt.png)
-
-The plots are generated by `scripts/plots.py` (it needs matplotlib) from the convert bench's runs at tt of the same CI run. In the 500 mV conversion cdec is still high from power-up until the first evaluation of the ramp, which is why the control ignores cdec before edge 51.
+The plots here and in the datasheet are generated by `scripts/plots.py` (it needs matplotlib) from the runs of the same CI run: the model bench and the convert bench at tt, the settling bench at ss_cold and the power bench at tt. In the 500 mV conversion cdec is still high from power-up until the first evaluation of the ramp, which is why the control ignores cdec before edge 51.
 
 ### Gain-8 layout
 
@@ -98,7 +126,7 @@ The stage is one cell of 97.4 x 107.8 um (10 496 um2), drawn by `scripts/layout/
 
 ### Edge conversions
 
-The whole converter in auto mode with the control co-simulated, at inputs near the ends of each range and through a drop to gain 1 and the return after four conversions below the threshold. Each frame is compared with the model's prediction from block runs at the same corner (rows edge_range, 0 errors, and edge_code, at most 2 LSB). These runs take about 17 minutes a corner, so they are a make target outside CI: `make -j2 edges` (configuration sweeps/edges.toml, extracted gain-8 stage). Every case was met at every corner. The table is printed by `python3 scripts/sweep_table.py build/sweeps edges tt,ss_cold,ff_hot` from the logs of that run on this revision.
+The whole converter in auto mode with the control co-simulated, at inputs near the ends of each range and through a drop to gain 1 and the return after four conversions below the threshold. Each frame is compared with the model's prediction from block runs at the same corner (rows edge_range, 0 errors, and edge_code, at most 2 LSB). These runs take about 17 minutes a corner, so they are a make target outside CI: `make -j2 edges` (configuration sweeps/edges.toml, extracted gain-8 stage). Every case was met at every corner. The table is printed by `python3 scripts/sweep_table.py build/sweeps edges tt,ss_cold,ff_hot` from the logs of that run on commit 37c3c4a. The circuits and the RTL have not changed since, and the converter decks have gained only the supply-metered top that the power bench uses.
 
 | Case | Corner | Range, code | Predicted | Errors (range, LSB) |
 |---|---|---|---|---|
@@ -146,17 +174,20 @@ A conversion is 160 clocks: track (edges 0 to 16.5), range decision (17.5), ampl
 
 ## Running it
 
-Both commands install what they need (a Python environment in `.venv`) on a fresh machine with the tools of the `chip` image (ngspice 45 with d_cosim, Icarus, Yosys, OpenSTA and the sky130A PDK):
+Both commands install what they need (a Python environment in `.venv`) on a fresh machine with the tools of the `chip` image (ngspice 45 with d_cosim, Icarus, Yosys, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, OpenSTA, Magic, Netgen, KLayout and the sky130A PDK):
 
 - `make convert` runs the main job: the whole converter at tt converting 60 mV and 500 mV from reset, every analog block as transistors and the control RTL co-simulated in Icarus. It prints the range and code of each conversion beside the model's prediction.
 - `make check` builds the RTL, draws the gain-8 stage, runs `signoff run signoff/gain8.toml` and `signoff run signoff/pumrange.toml`, and then the project's own tests. This is what `.ci/run` calls, after installing any missing Debian package.
-- `make layout` draws the gain-8 stage into build/gds/gain8.gds. `make -j4 crossings` and `make -j2 edges` run the sweeps outside CI, with their logs in build/sweeps/.
+- `make layout` draws the gain-8 stage into build/gds/gain8.gds, and `make flow` takes the control through the OpenROAD flow into build/flow (`NUM_CORES` holds it to fewer cores). `make -j4 crossings` and `make -j2 edges` run the sweeps outside CI, with their logs in build/sweeps/.
+- `PYTHONPATH=. python3 scripts/plots.py` redraws the plots from build/signoff/pumrange/spec after a sign-off, and `python3 scripts/datasheet_table.py` prints the datasheet's table from the same run.
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges every row of the specification on the benches here. Only a last line of SIGNOFF PASS is signed off. `signoff run signoff/gain8.toml` ends SIGNOFF PASS. `signoff run signoff/pumrange.toml` ends SIGNOFF OPEN, which is not signed off, because the items in `signoff/pending` are not met or not built yet. Each row there gives its reason.
+The project needs the `signoff` command, which judges every row of the specification on the benches here. Only a last line of SIGNOFF PASS is signed off. `signoff run signoff/gain8.toml` ends SIGNOFF PASS. `signoff run signoff/pumrange.toml` ends SIGNOFF OPEN, which is not signed off, because the three mismatch rows of the ramp comparator in `signoff/pending` are unmet after three recorded attempts. Every other row, cell and fault of the specification is built and met.
 
-`.ci/run` on a clean clone with an empty HOME took 19.8 minutes of wall time (145 CPU minutes) on 8 cores, ended SIGNOFF PASS for gain8 and SIGNOFF OPEN for pumrange, and then 44 passed in the project's own tests. The tables above are the figures of that run. The spec check of pumrange took 19.4 minutes of it, and its longest bench is the convert bench, which runs seven block simulations and four converter runs at each corner.
+`.ci/run` on a clean clone of commit 0fc684a with an empty HOME took 23.8 minutes of wall time (174 CPU minutes) on 8 cores. It ended SIGNOFF PASS for gain8 and SIGNOFF OPEN for pumrange (43 of 46 items of the spec check passed, every stretch row with a limit met, three of three faults caught), and then 133 passed in the project's own tests. The spec check of pumrange took 23.3 minutes of it. The convert bench at tt holds the critical path: it runs seven block simulations and four converter runs, and under the full load of the other benches it took 20 minutes. The model bench took 9 to 14 minutes a corner and the OpenROAD flow 7 minutes beside it.
+
+The commits after that run change only the README, the datasheet, the plots (drawn from that run), the design review's row on noise and the datasheet table printer with its tests. The project's tests were run again on the last of them.
 
 ## Repository
 
@@ -164,10 +195,11 @@ The project needs the `signoff` command, which judges every row of the specifica
 |---|---|
 | spice/ | one block a file, hand-written SPICE subcircuits, and the converter top `pumrange.spice` |
 | rtl/ | the conversion control in SystemVerilog |
-| benches/ | ngspice decks, and the convert and power command benches with their converter decks |
-| model/ | the frame equations that predict range and code from block runs |
+| benches/ | ngspice decks, the command benches (convert, power, model, logic_bench, logic_reset, logic_flow) and the converter decks they share |
+| model/ | the frame equations: the stage from its capacitors and the OTA gain, the ramp, both comparators, kT/C and noise, code density |
+| flow/ | the OpenROAD flow's design configuration, constraints and timing script, run by `scripts/flow.sh` |
 | signoff/ | the sign-off configurations (the converter and the drawn gain-8 stage), the locked limits and the pending list |
 | sweeps/ | configurations of the crossings and the edge conversions, run outside CI |
-| scripts/ | the gain-8 layout script and its plot, the datasheet plots and the sweep table printer |
-| tests/ | model tests and the planted faults |
-| doc/ | design review, design notes and plots (generated by `scripts/plots.py` and `scripts/layout/plot_gain8.py`) |
+| scripts/ | the gain-8 layout script and its plot, the flow script, the datasheet plots and table, and the sweep table printer |
+| tests/ | tests of the model and the measurement code, the logic bench's cases (tests/cases/) and the planted faults |
+| doc/ | datasheet, design review, design notes and plots (generated by `scripts/plots.py` and `scripts/layout/plot_gain8.py`) |
