@@ -187,7 +187,7 @@ The project needs the `signoff` command, which judges every row of the specifica
 
 `.ci/run` on a clean clone of commit 0fc684a with an empty HOME took 23.8 minutes of wall time (174 CPU minutes) on 8 cores. It ended SIGNOFF PASS for gain8 and SIGNOFF OPEN for pumrange (43 of 46 items of the spec check passed, every stretch row with a limit met, three of three faults caught), and then 133 passed in the project's own tests. The spec check of pumrange took 23.3 minutes of it. The convert bench at tt holds the critical path: it runs seven block simulations and four converter runs, and under the full load of the other benches it took 20 minutes. The model bench took 9 to 14 minutes a corner and the OpenROAD flow 7 minutes beside it.
 
-The commits after that run change only the README, the datasheet, the plots (drawn from that run), the design review's row on noise and the datasheet table printer with its tests. The project's tests were run again on a clean clone of the last of them (`make test`, 135 passed).
+The commits after that run change only the README, the datasheet, the plots (drawn from that run), the design review's row on noise and the datasheet table printer with its tests. The project's tests were run again on a clean clone of commit c3d5e7f, the last before this sentence (`make test`, 135 passed).
 
 ## Repository
 
