@@ -5,7 +5,7 @@ import sys
 from benches.converter import (CLOCK_PERIOD, RAMP_COUNTS, RAMP_EDGE, Corner, SimulationError, Timing,
                                compile_control, converter_job, converter_results, deck, logic,
                                pins, rising_crossings, run_parallel, value_at)
-from model.pumrange_model import LATENCY_COUNTS, BlockFigures, code_error, convert
+from model.pumrange_model import LATENCY_COUNTS, BlockFigures, code_error, convert, line_fit
 
 TEST_INPUTS = (0.060, 0.500)
 HELD_LEVELS = (0.1, 0.5, 0.8)  # gain-1 inputs
@@ -107,12 +107,25 @@ def trip_offset(waves, timing, vdd):
     raise SimulationError("the slow ramp never tripped the comparator")
 
 
-def line_fit(points):
-    count = len(points)
-    mean_x = sum(x for x, _ in points) / count
-    mean_y = sum(y for _, y in points) / count
-    slope = sum((x - mean_x) * (y - mean_y) for x, y in points) / sum((x - mean_x) ** 2 for x, _ in points)
-    return slope, mean_y - slope * mean_x
+def trip_figures(corner, held_runs, stage_runs):
+    """Readings of the trip runs, each run given with its input level.
+
+    Returns the held offsets, the trip offsets behind held and behind amp, the stage's (vin, amp)
+    points and the held tap of each gain-1 run.
+    """
+    timing = Timing.settled(TRIP_SETTLE)
+    before_ramp = timing.frame_edge(0, RAMP_EDGE) - 5e-9
+    held_offset, trip_held, trip_amp, stage_points, taps = {}, {}, {}, [], []
+    for vin, run in held_runs:
+        held_offset[vin] = value_at(run, "v(held)", before_ramp) - vin
+        signal, offset = trip_offset(run, timing, corner.vdd)
+        trip_held[signal] = offset
+        taps.append(value_at(run, "v(held_tap)", before_ramp))
+    for vin, run in stage_runs:
+        stage_points.append((vin, value_at(run, "v(amp)", before_ramp)))
+        signal, offset = trip_offset(run, timing, corner.vdd)
+        trip_amp[signal] = offset
+    return held_offset, trip_held, trip_amp, stage_points, taps
 
 
 def block_figures(corner, vvp):
@@ -124,18 +137,8 @@ def block_figures(corner, vvp):
     ramp_waves, held_waves, stage_waves = waves[0], waves[1:4], waves[4:]
     ramp = ramp_at_evaluations(ramp_waves, model_ramp_timing(), corner.vdd)
 
-    trip_timing = Timing.settled(TRIP_SETTLE)
-    before_ramp = trip_timing.frame_edge(0, RAMP_EDGE) - 5e-9
-    held_offset, trip_held, trip_amp, stage_points, taps = {}, {}, {}, [], []
-    for vin, run in zip(HELD_LEVELS, held_waves):
-        held_offset[vin] = value_at(run, "v(held)", before_ramp) - vin
-        signal, offset = trip_offset(run, trip_timing, corner.vdd)
-        trip_held[signal] = offset
-        taps.append(value_at(run, "v(held_tap)", before_ramp))
-    for vin, run in zip(STAGE_INPUTS, stage_waves):
-        stage_points.append((vin, value_at(run, "v(amp)", before_ramp)))
-        signal, offset = trip_offset(run, trip_timing, corner.vdd)
-        trip_amp[signal] = offset
+    held_offset, trip_held, trip_amp, stage_points, taps = trip_figures(
+        corner, zip(HELD_LEVELS, held_waves), zip(STAGE_INPUTS, stage_waves))
     gain, pedestal = line_fit(stage_points)
 
     figures = BlockFigures(ramp_at_decision=ramp, stage_gain=gain, pedestal=pedestal, held_offset=held_offset,

@@ -13,10 +13,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from benches.convert import (TRIP_SETTLE, model_ramp_timing, ramp_at_evaluations, ramp_job, trip_job,
-                             trip_offset)
-from benches.converter import (RAMP_EDGE, Corner, SimulationError, Timing, compile_control, read_waveforms,
-                               run_deck, run_ngspice, value_at)
+from benches.convert import model_ramp_timing, ramp_at_evaluations, ramp_job, trip_figures, trip_job
+from benches.converter import Corner, SimulationError, compile_control, read_waveforms, run_deck, run_ngspice
 from model.pumrange_model import (LSB_GAIN1, LSB_GAIN8, BlockFigures, Stage, code_density, integrated_noise,
                                   ktc_noise, line_fit, linearity, noise_gain1, noise_gain8, pedestal,
                                   ramp_bow, ramp_curvature, ramp_step, range_threshold, thermal_density)
@@ -555,17 +553,8 @@ def main():
     ramp = ramp_at_evaluations(ramp_waves, model_ramp_timing(), corner.vdd)
 
     # TRIP RUNS
-    timing = Timing.settled(TRIP_SETTLE)
-    before_ramp = timing.frame_edge(0, RAMP_EDGE) - 5e-9
-    held_offset, trip_held, trip_amp, stage_points = {}, {}, {}, []
-    for vin, run in zip(HELD_LEVELS, held_waves):
-        held_offset[vin] = value_at(run, "v(held)", before_ramp) - vin
-        signal, offset = trip_offset(run, timing, corner.vdd)
-        trip_held[signal] = offset
-    for vin, run in zip(STAGE_INPUTS, stage_waves):
-        stage_points.append((vin, value_at(run, "v(amp)", before_ramp)))
-        signal, offset = trip_offset(run, timing, corner.vdd)
-        trip_amp[signal] = offset
+    held_offset, trip_held, trip_amp, stage_points, _ = trip_figures(
+        corner, zip(HELD_LEVELS, held_waves), zip(STAGE_INPUTS, stage_waves))
     transistor_gain, transistor_pedestal = line_fit(stage_points)
 
     # MODEL STAGE
