@@ -126,17 +126,16 @@ def transfer_and_linearity(path, corner, output):
     """Transfer curve and DNL and INL at both gains from the model bench's code-density histograms."""
     data = json.loads(Path(path).read_text())
     figure, axes = plt.subplots(2, 2, figsize=(9, 5.6))
-    for column, (mode, title, scale, unit) in enumerate([("gain1", "gain 1", 1e3, "mV"),
-                                                          ("gain8", "gain 8", 1e3, "mV")]):
+    for column, (mode, title) in enumerate([("gain1", "gain 1"), ("gain8", "gain 8")]):
         histogram, low, spacing = data[mode]["histogram"], data[mode]["low_v"], data[mode]["spacing_v"]
         samples_per_lsb = round((LSB_GAIN1 if mode == "gain1" else LSB_GAIN8) / spacing)
         edges = [low]
         for count in histogram:
             edges.append(edges[-1] + count * spacing)
         upper = axes[0][column]
-        upper.step([edge * scale for edge in edges[:-1]], range(len(histogram)), where="post")
+        upper.step([edge * 1e3 for edge in edges[:-1]], range(len(histogram)), where="post")
         upper.set_title(f"{title}, model transfer curve")
-        upper.set_xlabel(f"input ({unit})")
+        upper.set_xlabel("input (mV)")
         upper.set_ylabel("code")
         result = linearity(histogram, samples_per_lsb)
         lower = axes[1][column]
