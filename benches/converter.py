@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -26,6 +27,7 @@ set norefvalue
 set numdgt=10
 set ngbehavior=hsa
 """
+STARTUP_READ = "Compatibility modes selected: hs a"  # ngspice's note once it has read SPICEINIT
 
 
 class SimulationError(RuntimeError):
@@ -153,10 +155,21 @@ wrdata {data_file} {" ".join(probes)}
 
 
 # RUNS
+def write_spiceinit(folder):
+    """Put the start-up file in a run folder by an atomic rename.
+
+    Parallel runs share a folder. A plain rewrite truncates the file first, and an ngspice that
+    starts in that moment reads nothing, so it runs without the compatibility mode and thread count.
+    """
+    temporary = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    temporary.write_text(SPICEINIT)
+    os.replace(temporary, folder / ".spiceinit")
+
+
 def run_ngspice(folder, name, text):
     """Run one deck in batch, keep its log, and return what it printed; any error fails the run."""
     folder = Path(folder)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    write_spiceinit(folder)
     (folder / f"{name}.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     output = result.stdout + result.stderr
@@ -164,6 +177,8 @@ def run_ngspice(folder, name, text):
     errors = [line for line in output.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
     if result.returncode != 0 or errors:
         raise SimulationError(f"{name}: ngspice failed ({result.returncode}): " + "; ".join(errors[:3]))
+    if STARTUP_READ not in output:
+        raise SimulationError(f"{name}: ngspice did not read the start-up file ({STARTUP_READ!r} missing)")
     return result.stdout
 
 

@@ -148,3 +148,44 @@ def test_metered_top_without_the_subcircuit_fails(tmp_path):
     source.write_text(".subckt pumrange a vdd\nx1 a vdd one\n")
     with pytest.raises(SimulationError):
         metered_top(source)
+
+
+# NGSPICE RUNS
+def test_spiceinit_is_never_read_part_written(tmp_path):
+    import threading
+
+    from benches.converter import SPICEINIT, write_spiceinit
+
+    write_spiceinit(tmp_path)
+    stop = threading.Event()
+
+    def rewrite():
+        while not stop.is_set():
+            write_spiceinit(tmp_path)
+
+    writers = [threading.Thread(target=rewrite) for _ in range(4)]
+    for writer in writers:
+        writer.start()
+    try:
+        seen = [(tmp_path / ".spiceinit").read_text() for _ in range(2000)]
+    finally:
+        stop.set()
+        for writer in writers:
+            writer.join()
+    assert all(text == SPICEINIT for text in seen)
+    assert [path.name for path in tmp_path.iterdir()] == [".spiceinit"]
+
+
+def test_run_without_the_start_up_note_fails(tmp_path, monkeypatch):
+    import subprocess
+
+    import benches.converter as converter
+
+    def fake(stdout):
+        return lambda *args, **kwargs: subprocess.CompletedProcess(args, 0, stdout=stdout, stderr="")
+
+    monkeypatch.setattr(converter.subprocess, "run", fake("Note: No compatibility mode selected!\nv = 1\n"))
+    with pytest.raises(SimulationError):
+        converter.run_ngspice(tmp_path, "deck", "title\n.end\n")
+    monkeypatch.setattr(converter.subprocess, "run", fake(f"Note: {converter.STARTUP_READ}\nv = 1\n"))
+    assert converter.run_ngspice(tmp_path, "deck", "title\n.end\n").endswith("v = 1\n")

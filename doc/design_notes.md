@@ -24,6 +24,7 @@ The route ends with no DRC violation (37 to 94 after the first passes of the rou
 
 ## Converter bench
 
+- The parallel runs of a command bench share one folder, and each rewrote the ngspice start-up file there before it ran. A rewrite truncates the file first, so an ngspice that started in that moment read nothing and ran without the compatibility mode and the one-thread setting. In the CI run on commit 0fc684a this hit two gain-8 trip runs (one in the convert bench and one in the model bench at tt), whose stage gain read 7.9843 where the same deck gives 7.9872. The file is now put in place by an atomic rename, and a run whose log lacks ngspice's note that it read the file fails.
 - The co-simulated control saw no ports at all (d_cosim warned of 6/0 inputs and 16/0 outputs) with the RTL compiled to `pumrange_control.vvp` and `sim_args` naming `pumrange_control`. Compiled to a file with no extension, as in ngspice's own Icarus examples, every port was found, so the benches compile it that way.
 
 ## Gain-8 stage
