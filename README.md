@@ -30,7 +30,7 @@ The gain-8 stage (OTA, capacitor array and switches) is drawn in Magic and simul
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 0fc684a (8 cores, empty HOME), which ran `signoff run signoff/gain8.toml` and `signoff run signoff/pumrange.toml` and then the project's tests. "Extracted gain8" means the gain-8 stage from its extracted layout with the other blocks as schematics, and "schematic" means no extracted block takes part. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 100 C, low). Mismatch runs have 20 fixed-seed samples at tt. The table is printed by `python3 scripts/datasheet_table.py --run build/signoff/pumrange --summary` from that run, and the datasheet (doc/datasheet.md) gives the same rows corner by corner. The model rows are stretch rows, and the rows after the flow rows are our own.
+Every figure below comes from one `.ci/run` on a clean clone of commit bf1b794 (8 cores, empty HOME), which ran `signoff run signoff/gain8.toml` and `signoff run signoff/pumrange.toml` and then the project's tests. "Extracted gain8" means the gain-8 stage from its extracted layout with the other blocks as schematics, and "schematic" means no extracted block takes part. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 100 C, low). Mismatch runs have 20 fixed-seed samples at tt. The table is printed by `python3 scripts/datasheet_table.py --run build/signoff/pumrange --summary` from that run, and the datasheet (doc/datasheet.md) gives the same rows corner by corner. The model rows are stretch rows, and the rows after the flow rows are our own.
 
 | Row | Limit | Figure | Bench, netlist | Status |
 |---|---|---|---|---|
@@ -49,11 +49,11 @@ Every figure below comes from one `.ci/run` on a clean clone of commit 0fc684a (
 | convert_code | at most 2 LSB | 0 to 1 (3 corners) | convert, extracted gain8 | met |
 | power | at most 120 uW | 44.42 (tt) | power, extracted gain8 | met |
 | model_dnl_gain1 | at most 0.5 LSB | 0.01235 to 0.01495 (3 corners) | model, extracted gain8 | met, stretch |
-| model_dnl_gain8 | at most 0.5 LSB | 0.01908 to 0.02844 (3 corners) | model, extracted gain8 | met, stretch |
+| model_dnl_gain8 | at most 0.5 LSB | 0.01903 to 0.02844 (3 corners) | model, extracted gain8 | met, stretch |
 | model_inl_gain1 | reported LSB | 0.02678 to 0.0283 (3 corners) | model, extracted gain8 | reported, stretch |
-| model_inl_gain8 | reported LSB | 0.02935 to 0.04122 (3 corners) | model, extracted gain8 | reported, stretch |
+| model_inl_gain8 | reported LSB | 0.02935 to 0.04139 (3 corners) | model, extracted gain8 | reported, stretch |
 | noise_gain8 | at most 0.3 LSB | 0.1886 to 0.2495 (3 corners) | model, extracted gain8 | met, stretch |
-| model_gain_agreement | at most 0.5 % | 0.001184 to 0.03104 (3 corners) | model, extracted gain8 | met, stretch |
+| model_gain_agreement | at most 0.5 % | 0.001184 to 0.03295 (3 corners) | model, extracted gain8 | met, stretch |
 | logic_failures | at most 0 | 0 (tt) | logic_bench, RTL | met |
 | logic_drop | at least 1 | 4 (tt) | logic_bench, RTL | met |
 | logic_holdoff | at least 1 | 4 (tt) | logic_bench, RTL | met |
@@ -97,7 +97,7 @@ The conversions of the convert bench, each from power-up and reset through 1 kOh
 | ss_cold | 0, 37 | 0, 37 | 1, 39 | 1, 39 | 63, then 37 | 59 (59) |
 | ff_hot | 0, 38 | 0, 38 | 1, 40 | 1, 39 | 63, then 38 | 60 (60) |
 
-The model bench takes the stage gain from the extracted capacitors (Cs 841 fF, Cf 105.3 fF, Cp 33 fF at tt) and the OTA's open-loop gain (81.6 dB at 0.6 V out at tt), and gives 7.9845 against 7.9870 from its own transistor runs at tt. Its noise at gain 8 is 0.19 to 0.25 LSB rms, an estimate from `.noise` that is within the 0.3 LSB row but above the 0.15 LSB budget, because the OTA's noise frozen on the summing node at the end of reset is larger than kT/C of the array. The power at tt splits into 24.9 uW from vdd for the analog blocks and drivers (10.8 uW of it in the gain-8 stage and 5.1 uW in the ramp comparator), 3.0 uW from vref, 0.6 uW into ibias and 15.9 uW of logic from OpenSTA on the synthesised sky130_fd_sc_hd netlist with its co-simulated activity.
+The model bench takes the stage gain from the extracted capacitors (Cs 841 fF, Cf 105.3 fF, Cp 33 fF at tt) and the OTA's open-loop gain (81.6 dB at 0.6 V out at tt), and gives 7.9845 against 7.9871 from its own transistor runs at tt. Its noise at gain 8 is 0.19 to 0.25 LSB rms, an estimate from `.noise` that is within the 0.3 LSB row but above the 0.15 LSB budget, because the OTA's noise frozen on the summing node at the end of reset is larger than kT/C of the array. The power at tt splits into 24.9 uW from vdd for the analog blocks and drivers (10.8 uW of it in the gain-8 stage and 5.1 uW in the ramp comparator), 3.0 uW from vref, 0.6 uW into ibias and 15.9 uW of logic from OpenSTA on the synthesised sky130_fd_sc_hd netlist with its co-simulated activity.
 
 ### Planted faults
 
@@ -185,9 +185,9 @@ Both commands install what they need (a Python environment in `.venv`) on a fres
 
 The project needs the `signoff` command, which judges every row of the specification on the benches here. Only a last line of SIGNOFF PASS is signed off. `signoff run signoff/gain8.toml` ends SIGNOFF PASS. `signoff run signoff/pumrange.toml` ends SIGNOFF OPEN, which is not signed off, because the three mismatch rows of the ramp comparator in `signoff/pending` are unmet after three recorded attempts. Every other row, cell and fault of the specification is built and met.
 
-`.ci/run` on a clean clone of commit 0fc684a with an empty HOME took 23.8 minutes of wall time (174 CPU minutes) on 8 cores. It ended SIGNOFF PASS for gain8 and SIGNOFF OPEN for pumrange (43 of 46 items of the spec check passed, every stretch row with a limit met, three of three faults caught), and then 133 passed in the project's own tests. The spec check of pumrange took 23.3 minutes of it. The convert bench at tt holds the critical path: it runs seven block simulations and four converter runs, and under the full load of the other benches it took 20 minutes. The model bench took 9 to 14 minutes a corner and the OpenROAD flow 7 minutes beside it.
+`.ci/run` on a clean clone of commit bf1b794 with an empty HOME took 23.4 minutes of wall time (177 CPU minutes) on 8 cores. It ended SIGNOFF PASS for gain8 and SIGNOFF OPEN for pumrange (43 of 46 items of the spec check passed, every stretch row with a limit met, three of three faults caught), and then 137 passed in the project's own tests. The spec check of pumrange took 22.8 minutes of it. The convert bench at tt holds the critical path: it runs seven block simulations and four converter runs, and under the full load of the other benches it took 19 minutes. The model bench took 9 to 10.5 minutes a corner and the OpenROAD flow 7 minutes beside it.
 
-The commits after that run change only the README, the datasheet, the plots (drawn from that run), the design review's row on noise and the datasheet table printer with its tests. The project's tests were run again on a clean clone of commit c3d5e7f, the last before this sentence (`make test`, 135 passed).
+That run was the second on a clean clone. The first, on commit 0fc684a, ended the same way, but two of its parallel ngspice runs had started without the start-up file (design notes, Converter bench), so its figures are not used. The commits after bf1b794 change only the README, the datasheet, the plots (drawn from the run on bf1b794) and the plot script's reading of the power figures.
 
 ## Repository
 

@@ -70,7 +70,7 @@ We sign off at three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resist
 
 ## Performance
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 0fc684a (8 cores, empty HOME), which ran `signoff run signoff/gain8.toml` and `signoff run signoff/pumrange.toml`. The table is printed by `python3 scripts/datasheet_table.py --run build/signoff/pumrange` from that run's values and report. "Extracted gain8" means the gain-8 stage from its extracted layout with the other blocks as schematics with estimated wire loads. "Schematic" means that no extracted block takes part. The model rows come from the model bench, which takes its parameters from its own block runs at the same corner with the extracted stage. The logic rows come from Icarus and the OpenROAD flow, which no simulation corner bears on, so they are listed under tt. Mismatch runs have 20 fixed-seed samples at tt. signoff's own table marks every row of this configuration as "on the schematic", while its run notes list the blocks that each bench simulated from their SPICE netlists, and gain8 is never among them.
+Every figure below comes from one `.ci/run` on a clean clone of commit bf1b794 (8 cores, empty HOME), which ran `signoff run signoff/gain8.toml` and `signoff run signoff/pumrange.toml`. The table is printed by `python3 scripts/datasheet_table.py --run build/signoff/pumrange` from that run's values and report. "Extracted gain8" means the gain-8 stage from its extracted layout with the other blocks as schematics with estimated wire loads. "Schematic" means that no extracted block takes part. The model rows come from the model bench, which takes its parameters from its own block runs at the same corner with the extracted stage. The logic rows come from Icarus and the OpenROAD flow, which no simulation corner bears on, so they are listed under tt. Mismatch runs have 20 fixed-seed samples at tt. signoff's own table marks every row of this configuration as "on the schematic", while its run notes list the blocks that each bench simulated from their SPICE netlists, and gain8 is never among them.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch at tt | Bench, netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -89,11 +89,11 @@ Every figure below comes from one `.ci/run` on a clean clone of commit 0fc684a (
 | convert_code | at most 2 LSB | 0 | 0 | 1 |  | convert, extracted gain8 | met |
 | power | at most 120 uW | 44.42 |  |  |  | power, extracted gain8 | met |
 | model_dnl_gain1 | at most 0.5 LSB | 0.01495 | 0.01235 | 0.0133 |  | model, extracted gain8 | met, stretch |
-| model_dnl_gain8 | at most 0.5 LSB | 0.01908 | 0.02792 | 0.02844 |  | model, extracted gain8 | met, stretch |
+| model_dnl_gain8 | at most 0.5 LSB | 0.01903 | 0.02792 | 0.02844 |  | model, extracted gain8 | met, stretch |
 | model_inl_gain1 | reported LSB | 0.02678 | 0.0283 | 0.02725 |  | model, extracted gain8 | reported, stretch |
-| model_inl_gain8 | reported LSB | 0.04049 | 0.02935 | 0.04122 |  | model, extracted gain8 | reported, stretch |
+| model_inl_gain8 | reported LSB | 0.04139 | 0.02935 | 0.04122 |  | model, extracted gain8 | reported, stretch |
 | noise_gain8 | at most 0.3 LSB | 0.2122 | 0.1886 | 0.2495 |  | model, extracted gain8 | met, stretch |
-| model_gain_agreement | at most 0.5 % | 0.03104 | 0.001184 | 0.001924 |  | model, extracted gain8 | met, stretch |
+| model_gain_agreement | at most 0.5 % | 0.03295 | 0.001184 | 0.001924 |  | model, extracted gain8 | met, stretch |
 | logic_failures | at most 0 | 0 |  |  |  | logic_bench, RTL | met |
 | logic_drop | at least 1 | 4 |  |  |  | logic_bench, RTL | met |
 | logic_holdoff | at least 1 | 4 |  |  |  | logic_bench, RTL | met |
@@ -150,11 +150,11 @@ The model converts a slow ramp of inputs at each forced gain, 2000 inputs a coun
 | DNL at gain 1 (LSB) | 0.015 | 0.012 | 0.013 |
 | DNL at gain 8 (LSB) | 0.019 | 0.028 | 0.028 |
 | INL at gain 1 (LSB) | 0.027 | 0.028 | 0.027 |
-| INL at gain 8 (LSB) | 0.040 | 0.029 | 0.041 |
+| INL at gain 8 (LSB) | 0.041 | 0.029 | 0.041 |
 | Gain error at gain 1, from the mean code width (%) | -2.03 | -2.02 | -1.95 |
 | Gain error at gain 8 (%) | -2.25 | -2.16 | -2.16 |
 | Model stage gain, from A and the capacitors | 7.9845 | 7.9859 | 7.9823 |
-| Transistor stage gain, the bench's own trip runs | 7.9870 | 7.9858 | 7.9822 |
+| Transistor stage gain, the bench's own trip runs | 7.9871 | 7.9858 | 7.9822 |
 | OTA open-loop gain at 0.6 V out (dB) | 81.6 | 82.0 | 80.6 |
 | Cs, Cf, Cp from the extracted netlist (fF) | 841, 105.3, 33.0 | 957, 119.8, 33.0 | 734, 91.9, 33.0 |
 
