@@ -43,7 +43,15 @@ vsh sh 0 {vdd}
 vsh_b sh_b 0 0
 vsa sa 0 0
 vsa_b sa_b 0 {vdd}
-csig sig 0 30f
+
+* NEXT STAGES, IDLE
+* Both comparators sit in precharge here, so they load held and sig as they do while the
+* sample is held. Their kickback is the threshold and ramp_comparator benches' concern.
+veval eval_source 0 0
+xdrive_eval eval_source eval eval_b vdd 0 switch_driver
+rramp_reset ramp 0 10k
+xcompare sig ramp eval cdec vbn vbp vdd 0 ramp_comparator
+xrange held tap80 eval rdec vdd 0 range_comparator
 
 * GAIN-1 FRAME
 * held near 0 V while the stage sits in reset at the 0.2 V tap, so the amp-side lvt nmos of
@@ -52,7 +60,8 @@ vlow low_source 0 pwl(0 0 {17*tclk} 0 {17*tclk+1n} 0.8)
 rlow low_source vin_low 1k
 xhold_low vin_low held_low trk trk_b bps bps_b vdd 0 track_hold
 xmux_low held_low tap200 sig_low sh sh_b sa sa_b vdd 0 mux
-csig_low sig_low 0 30f
+xcompare_low sig_low ramp eval cdec_low vbn vbp vdd 0 ramp_comparator
+xrange_low held_low tap80 eval rdec_low vdd 0 range_comparator
 
 .control
 set num_threads=1

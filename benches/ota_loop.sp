@@ -25,7 +25,18 @@ vin_a vin_source_a 0 50m
 rin_a vin_source_a vin_a 1k
 
 xamplify vin_a tap_a out_a fb_a rst_a rst_b_a smp_a smp_b_a amp_a amp_b_a vbn_a vbp_a vbnc_a vbpc_a vdd 0 gain8
-cload_a out_a 0 60f
+* next stages, the mux on its amp side into the idle ramp comparator
+vsa_a sa_in_a 0 {vdd}
+xdrive_sa_a sa_in_a sa_a sa_b_a vdd 0 switch_driver
+vsh_a sh_in_a 0 0
+xdrive_sh_a sh_in_a sh_a sh_b_a vdd 0 switch_driver
+rheld_a vin_a held_a 1meg
+xc_held_a held_a 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xmux_a held_a out_a sig_a sh_a sh_b_a sa_a sa_b_a vdd 0 mux
+rramp_reset_a ramp_a 0 10k
+veval_a eval_in_a 0 0
+xdrive_eval_a eval_in_a ceval_a ceval_b_a vdd 0 switch_driver
+xcompare_a sig_a ramp_a ceval_a cdec_a vbn_a vbp_a vdd 0 ramp_comparator
 
 * With the reset open the summing node has no DC path, and in the converter its charge
 * comes from the reset. A 1e12 H choke from fb sets it instead, invisible above 10 Hz,
@@ -56,7 +67,18 @@ vin_r vin_source_r 0 50m
 rin_r vin_source_r vin_r 1k
 
 xreset vin_r tap_r out_r fb_r rst_r rst_b_r smp_r smp_b_r amp_r amp_b_r vbn_r vbp_r vbnc_r vbpc_r vdd 0 gain8
-cload_r out_r 0 60f
+* next stages, the mux on its amp side into the idle ramp comparator
+vsa_r sa_in_r 0 {vdd}
+xdrive_sa_r sa_in_r sa_r sa_b_r vdd 0 switch_driver
+vsh_r sh_in_r 0 0
+xdrive_sh_r sh_in_r sh_r sh_b_r vdd 0 switch_driver
+rheld_r vin_r held_r 1meg
+xc_held_r held_r 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xmux_r held_r out_r sig_r sh_r sh_b_r sa_r sa_b_r vdd 0 mux
+rramp_reset_r ramp_r 0 10k
+veval_r eval_in_r 0 0
+xdrive_eval_r eval_in_r ceval_r ceval_b_r vdd 0 switch_driver
+xcompare_r sig_r ramp_r ceval_r cdec_r vbn_r vbp_r vdd 0 ramp_comparator
 
 vbreak_r fb_r out_r dc 0 ac 1
 ibreak_r 0 fb_r dc 0 ac 0

@@ -15,12 +15,17 @@ veval eval_in 0 pulse(0 {vdd} 62.5n 1n 1n 61.5n 125n)
 xdeval eval_in eval eval_b vdd vss switch_driver
 
 * SIGNAL SIDE
-vlevel level_src 0 {level}
+* Levels up to 0.8 V come from a 1 pF held sample through the held side, with amp at its
+* 0.2 V reset level. 1.0 V is reached only by the gain-8 output, so it comes through the amp
+* side from about the output stage's 1/gm, with held at 0.8 V.
+.param side={level > 0.9 ? 1 : 0}
+vlevel level_src 0 {side ? 0.8 : level}
 rhold level_src held 1meg
 chold held 0 1p
-vamp amp 0 0.2
-vsh sh_src 0 {vdd}
-vsa sa_src 0 0
+vamp amp_src 0 {side ? level : 0.2}
+ramp_out amp_src amp 10k
+vsh sh_src 0 {side ? 0 : vdd}
+vsa sa_src 0 {side ? vdd : 0}
 rsh sh_src sh_in 100
 rsa sa_src sa_in 100
 xdsh sh_in sh sh_b vdd vss switch_driver

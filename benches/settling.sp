@@ -35,7 +35,23 @@ rin vin_source vin 1k
 
 * STAGE
 xdut vin tap200 out out rst rst_b smp smp_b amp amp_b vbn vbp vbnc vbpc vdd 0 gain8
-cload out 0 60f
+
+* NEXT STAGES
+* The mux passes out to the ramp comparator, which stays idle with its ramp in reset
+* until edge 50. The held side carries a 1 pF sample of the input.
+vsa sa_source 0 {vdd}
+rsa sa_source sa_in 100
+xdrive_sa sa_in sa sa_b vdd 0 switch_driver
+vsh sh_source 0 0
+rsh sh_source sh_in 100
+xdrive_sh sh_in sh sh_b vdd 0 switch_driver
+rheld vin held 1meg
+xc_held held 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xmux held out sig sh sh_b sa sa_b vdd 0 mux
+rramp_reset ramp 0 10k
+veval eval_source 0 0
+xdrive_eval eval_source ceval ceval_b vdd 0 switch_driver
+xcompare sig ramp ceval cdec vbn vbp vdd 0 ramp_comparator
 
 .control
 set num_threads=1

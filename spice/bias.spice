@@ -3,7 +3,9 @@
 
 * reference diode, 1 uA from the pin
 xn_ref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* rc filter keeps pin noise off the mirror gates
+* series resistor and gate capacitor
+* About 9.9 kOhm and 0.2 pF, a pole near 70 MHz. It only slows edges coupled onto the pin
+* from reaching every mirror gate, and filters none of the bias current's noise.
 xr_filter ibias vbn vss sky130_fd_pr__res_high_po w=0.69 l=20
 xc_filter vbn vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 

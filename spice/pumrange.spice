@@ -26,6 +26,35 @@ xramp vgate vcas ramp_rst ramp vdd vss ramp
 xcompare sig ramp ceval cdec vbn vbp vdd vss ramp_comparator
 
 * wire loads between blocks
+* About 0.1 fF/um of lower metal over the substrate, on runs across a core of roughly 300 um
+* a side. trk_on reaches both track-and-holds and the array's eight sampling gates, and the
+* bias lines run to the OTA, both comparators and the servo.
+cw_trk_on trk_on vss 20f
+cw_trk_on_b trk_on_b vss 20f
+cw_bps_on bps_on vss 12f
+cw_bps_on_b bps_on_b vss 12f
+cw_rst_on rst_on vss 10f
+cw_rst_on_b rst_on_b vss 10f
+cw_amp_on amp_on vss 10f
+cw_amp_on_b amp_on_b vss 10f
+cw_sh sh vss 8f
+cw_sh_b sh_b vss 8f
+cw_sa sa vss 8f
+cw_sa_b sa_b vss 8f
+cw_ramp_rst ramp_rst vss 10f
+cw_reval reval vss 8f
+cw_ceval ceval vss 8f
+cw_ph1 ph1 vss 10f
+cw_ph1_b ph1_b vss 10f
+cw_ph2 ph2 vss 10f
+cw_ph2_b ph2_b vss 10f
+cw_vbn vbn vss 30f
+cw_vbp vbp vss 30f
+cw_vbnc vbnc vss 30f
+cw_vbpc vbpc vss 30f
+cw_held_tap held_tap vss 4f
+cw_rdec rdec vss 15f
+cw_cdec cdec vss 15f
 cw_vin vin vss 5f
 cw_held held vss 4f
 cw_amp amp vss 4f
