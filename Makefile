@@ -1,7 +1,7 @@
 PYTHON ?= .venv/bin/python
 BUILD := build
 
-.PHONY: all setup rtl layout flow convert signoff test check crossings edges clean
+.PHONY: all setup rtl layout flow convert signoff cells models test check crossings edges clean
 
 all: rtl
 
@@ -30,9 +30,16 @@ $(BUILD)/gds/gain8.gds: scripts/layout/gain8.tcl
 	GAIN8_OUT=$(dir $@) magic -dnull -noconsole -rcfile $(MAGICRC) $<
 
 # CONTROL LOGIC FLOW
-# The stock OpenROAD flow on sky130hd, then OpenSTA at each library corner. Set NUM_CORES to hold it to fewer cores.
-flow:
+# The stock OpenROAD flow on sky130hd, then OpenSTA at each library corner and an antenna check of every
+# net. The logic benches and the power bench read its results. Set NUM_CORES to hold it to fewer cores.
+FLOW_SOURCES := rtl/pumrange_control.sv scripts/flow.sh $(wildcard flow/*)
+
+flow: $(BUILD)/flow/done
+
+$(BUILD)/flow/done: $(FLOW_SOURCES)
+	@rm -f $@
 	scripts/flow.sh $(BUILD)/flow
+	touch $@
 
 # MAIN JOB
 convert: setup rtl layout
@@ -57,8 +64,15 @@ $(BUILD)/sweeps/%.log:
 	  [ $$status -eq 0 ] || echo "$* exited $$status, see $@"
 
 # SIGN-OFF AND TESTS
-signoff: setup rtl layout
+# The drawn cells are signed off while the flow runs, and the converter after both.
+signoff:
+	$(MAKE) -j2 cells flow
+	$(MAKE) models
+
+cells: setup rtl layout
 	PATH="$(CURDIR)/.venv/bin:$$PATH" signoff run signoff/gain8.toml
+
+models: setup rtl layout flow
 	PATH="$(CURDIR)/.venv/bin:$$PATH" signoff run signoff/pumrange.toml
 
 test: setup

@@ -1,8 +1,9 @@
-"""Logic bench: the control RTL in Icarus with a behavioural analog side, checked against the frame model.
+"""Logic bench: the control in Icarus with a behavioural analog side, checked against the frame model.
 
-A check is one signal group (done, range, code or switch phases) over one frame or one reset
-interval, and it disagrees when any of its samples does. Printed figures:
-- failures: checks that disagree, over every case.
+Every case runs on the RTL and on the flow's routed netlist with the kit's cell models. A check is
+one signal group (done, range, code or switch phases) over one frame or one reset interval, and it
+disagrees when any of its samples does. Printed figures:
+- failures: checks that disagree, over every case and both views (failures_rtl, failures_routed).
 - drop_checked: immediate drops to gain 1 in the drop cases (auto frames at gain 1 that are the
   first after a release or follow a gain-8 frame).
 - holdoff_checked: returns to gain 8 in the holdoff cases (auto frames at gain 8 that follow a
@@ -10,8 +11,8 @@ interval, and it disagrees when any of its samples does. Printed figures:
 - modes_checked: forced frames in the modes cases, and 0 unless both forced gains are among them.
 - codes_checked, reset_checked: cases of those groups.
 - frames_checked: frames that reached their output edge, over every case.
-Each *_checked figure is 0 when any check of a case in its group disagrees, or when the group has
-no case.
+Each *_checked figure is 0 when any check of a case in its group disagrees on either view, or when
+the group has no case.
 """
 
 import os
@@ -22,7 +23,7 @@ from pathlib import Path
 
 from benches.converter import (DECIDE_EDGE, FRAME_CLOCKS, OUTPUT_EDGE, RAMP_COUNTS, RAMP_EDGE, ROOT,
                                SYNC_EDGES, SimulationError)
-from benches.synthesis import run
+from benches.netlists import CELL_DEFINES, CELL_MODELS, routed_netlist, run
 from model.pumrange_model import BlockFigures, convert_sequence
 
 CASES = ROOT / "tests" / "cases" / "logic_bench.toml"
@@ -439,15 +440,35 @@ def run_cases(folder, cases, target):
     return results
 
 
+def merge_views(rtl, routed):
+    """Figures of both views: failures add up, and a group counts only where both views agree."""
+    values = dict(rtl)
+    values["failures"] = rtl["failures"] + routed["failures"]
+    for name in rtl:
+        if name.endswith("_checked") and name != "frames_checked":
+            values[name] = min(rtl[name], routed[name])
+    values["failures_rtl"] = rtl["failures"]
+    values["failures_routed"] = routed["failures"]
+    return values
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise SimulationError("SIGNOFF_DIR is not set")
     folder = Path(folder)
     cases = load_cases()
-    target = compile_testbench(folder)
-    values = figures(run_cases(folder, cases, target))
-    for name, value in values.items():
+    views = {
+        "rtl": compile_testbench(folder),
+        "routed": compile_testbench(folder, sources=(routed_netlist(), *CELL_MODELS), defines=CELL_DEFINES,
+                                    name="control_tb_routed"),
+    }
+    results = {}
+    for view, target in views.items():
+        print(f"view {view}")
+        (folder / view).mkdir(exist_ok=True)
+        results[view] = figures(run_cases(folder / view, cases, target))
+    for name, value in merge_views(results["rtl"], results["routed"]).items():
         print(f"{name} = {value}")
 
 

@@ -1,12 +1,11 @@
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = Path("sky130hd") / "pumrange_control" / "base"
+FLOW_WORK = ROOT / "build" / "flow"
 CORNERS = ("slow", "fast")
 
 
@@ -47,7 +46,7 @@ def route_violations(drc_report, route_log):
     return entries
 
 
-def antenna_violations(route_log):
+def logged_antenna_nets(route_log):
     """Violating nets of the last antenna check in the route step, the one after routing."""
     found = re.findall(r"\[INFO ANT-000[12]\] Found (\d+) (pin|net) violations\.", route_log)
     if len(found) < 2:
@@ -60,10 +59,41 @@ def antenna_violations(route_log):
     return int(nets)
 
 
+def antenna_violations(report, route_log):
+    """Nets that the verbose antenna report of the final layout marks as violated.
+
+    The report lists every net, so an empty or cut one fails, and its count must agree with the
+    route log's last check.
+    """
+    nets, violated, current = 0, set(), None
+    for line in report.splitlines():
+        if line.startswith("Net: "):
+            current = line[5:].strip()
+            if not current:
+                raise ReportError("the antenna report has a net with no name")
+            nets += 1
+        elif "VIOLATED" in line:
+            if current is None:
+                raise ReportError("the antenna report marks a violation before any net")
+            violated.add(current)
+    if nets == 0:
+        raise ReportError("the antenna report lists no net")
+    logged = logged_antenna_nets(route_log)
+    if len(violated) != logged:
+        raise ReportError(f"the antenna report marks {len(violated)} nets and the route log {logged}")
+    return len(violated)
+
+
 # TIMING
-def corner_slack(report):
-    """Worst setup and hold slack of one corner's OpenSTA report, in ns."""
-    slack = {}
+RULES = ("slew", "capacitance", "fanout")
+
+
+def corner_checks(report):
+    """Worst setup and hold slack in ns, and the slew, capacitance and fanout violation counts, of one corner.
+
+    A fanout check with no limit can find nothing, so a report without one fails.
+    """
+    slack, counts, limit = {}, {}, None
     for line in report.splitlines():
         if line.startswith(("Warning", "Error")):
             raise ReportError(f"OpenSTA: {line}")
@@ -72,9 +102,26 @@ def corner_slack(report):
             if match[1] in slack:
                 raise ReportError(f"the report gives the {match[1]} slack twice")
             slack[match[1]] = number(match[2], f"worst {match[1]} slack")
+        match = re.fullmatch(r"max (slew|capacitance|fanout) violations (\S+)", line.strip())
+        if match:
+            if match[1] in counts:
+                raise ReportError(f"the report gives the {match[1]} violations twice")
+            value = number(match[2], f"{match[1]} violations")
+            if value < 0 or value != int(value):
+                raise ReportError(f"{match[1]} violations is not a count: {match[2]}")
+            counts[match[1]] = int(value)
+        match = re.fullmatch(r"max fanout limit (\S+)", line.strip())
+        if match:
+            if limit is not None:
+                raise ReportError("the report gives the fanout limit twice")
+            limit = number(match[1], "fanout limit")
     if set(slack) != {"max", "min"}:
         raise ReportError("the report lacks a setup or a hold slack")
-    return slack["max"], slack["min"]
+    if set(counts) != set(RULES):
+        raise ReportError(f"the report lacks the {', '.join(sorted(set(RULES) - set(counts)))} violation count")
+    if limit is None or not 0 < limit < 1e6:
+        raise ReportError(f"the fanout check has no limit ({limit})")
+    return slack["max"], slack["min"], counts
 
 
 # SIZE
@@ -99,31 +146,23 @@ def design_size(final_log):
 def figures(work):
     logs, reports = work / "logs" / DESIGN, work / "reports" / DESIGN
     route_log = read_report(logs / "5_2_route.log")
-    read_report(reports / "drt_antennas.log")
     results = {
         "route_violations": route_violations(read_report(reports / "5_route_drc.rpt"), route_log),
-        "antenna_violations": antenna_violations(route_log),
+        "antenna_violations": antenna_violations(read_report(reports / "antenna_final.rpt"), route_log),
     }
     for corner in CORNERS:
-        setup, hold = corner_slack(read_report(reports / f"timing_{corner}.rpt"))
+        setup, hold, counts = corner_checks(read_report(reports / f"timing_{corner}.rpt"))
         results[f"setup_slack_{corner}_ns"] = setup
         results[f"hold_slack_{corner}_ns"] = hold
+        for rule in RULES:
+            results[f"{rule}_violations_{corner}"] = counts[rule]
     results["cells"], results["area_um2"] = design_size(read_report(logs / "6_report.log"))
     return results
 
 
 def main():
-    if not os.environ.get("SIGNOFF_DIR"):
-        raise ReportError("SIGNOFF_DIR is not set")
-    work = Path(os.environ["SIGNOFF_DIR"])
-    work.mkdir(parents=True, exist_ok=True)
-    with open(work / "flow.log", "w") as log:
-        status = subprocess.run([str(ROOT / "scripts" / "flow.sh"), str(work)], cwd=ROOT, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-    if status != 0:
-        tail = (work / "flow.log").read_text().strip().splitlines()[-15:]
-        raise ReportError(f"the flow exited {status}:\n" + "\n".join(tail))
-    for name, value in figures(work).items():
+    # `make flow` runs the flow before the sign-off, and every logic bench reads its results
+    for name, value in figures(FLOW_WORK).items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
 
 

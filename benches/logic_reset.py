@@ -1,12 +1,14 @@
-"""Reset test: every output of the control, as RTL and as its sky130_fd_sc_hd netlist, known from reset on.
+"""Reset test: every output of the control, as RTL and as the flow's routed netlist, known from reset on.
 
-Each netlist runs twice in the logic bench's testbench: with the clock running and rst_n high
+Each view runs twice in the logic bench's testbench: with the clock running and rst_n high
 (state unknown) until rst_n falls, and with rst_n low from time zero. Both then release rst_n, go
 through three frames and a second reset in the middle of one. Every output bit is read before each
-clock edge from the first sample after rst_n falls to the end.
+clock edge from the first sample after rst_n falls to the end. A netlist whose outputs are tied off
+passes that, so the routed netlist's flip-flops are counted against the RTL's register bits.
 
-Printed figures: unknown_outputs (output bits read as x or z, both netlists), unknown_outputs_rtl,
-unknown_outputs_gates and samples_checked.
+Printed figures: unknown_outputs (output bits read as x or z, both views), unknown_outputs_rtl,
+unknown_outputs_routed, samples_checked, register_bits_rtl, flip_flops_routed and
+flip_flop_shortfall (register bits less flip-flops).
 """
 
 import os
@@ -15,7 +17,7 @@ from pathlib import Path
 
 from benches.converter import SimulationError
 from benches.logic_bench import OUTPUTS, Case, compile_testbench, expand, simulate
-from benches.synthesis import CELL_DEFINES, CELL_MODELS, synthesise_control
+from benches.netlists import CELL_DEFINES, CELL_MODELS, flip_flops, register_bits, routed_netlist
 
 RUNNING_CLOCKS = 10  # clocks with rst_n high before it falls
 RESET_CLOCKS = 6
@@ -52,12 +54,13 @@ def main():
         raise SimulationError("SIGNOFF_DIR is not set")
     folder = Path(folder)
 
-    netlist = synthesise_control(folder)
+    netlist = routed_netlist()
     targets = {
         "rtl": compile_testbench(folder, name="control_tb_rtl"),
-        "gates": compile_testbench(folder, sources=(netlist, *CELL_MODELS), defines=CELL_DEFINES,
-                                   name="control_tb_gates"),
+        "routed": compile_testbench(folder, sources=(netlist, *CELL_MODELS), defines=CELL_DEFINES,
+                                    name="control_tb_routed"),
     }
+    bits, flops = register_bits(folder), flip_flops(netlist.read_text())
 
     unknown, samples = {}, 0
     for view, target in targets.items():
@@ -72,8 +75,11 @@ def main():
 
     print(f"unknown_outputs = {sum(unknown.values())}")
     print(f"unknown_outputs_rtl = {unknown['rtl']}")
-    print(f"unknown_outputs_gates = {unknown['gates']}")
+    print(f"unknown_outputs_routed = {unknown['routed']}")
     print(f"samples_checked = {samples}")
+    print(f"register_bits_rtl = {bits}")
+    print(f"flip_flops_routed = {flops}")
+    print(f"flip_flop_shortfall = {bits - flops}")
 
 
 if __name__ == "__main__":

@@ -1,10 +1,10 @@
-"""Power bench: the converter in auto mode with the synthesised control netlist in the loop."""
+"""Power bench: the converter in auto mode with the flow's routed control netlist in the loop."""
 
 import sys
 
 from benches.converter import (FRAME_CLOCKS, Corner, SimulationError, Timing, converter_job, converter_results,
                                metered_top, run_deck)
-from benches.synthesis import CELL_DEFINES, CELL_MODELS, LIBERTY, run, synthesise_control
+from benches.netlists import CELL_DEFINES, CELL_MODELS, LIBERTY, routed_netlist, run
 
 LEVELS = (0.06, 0.5)  # one frame at each gain
 
@@ -29,7 +29,9 @@ endmodule
 STA = """read_liberty {liberty}
 read_verilog {netlist}
 link_design pumrange_control
+read_spef {spef}
 create_clock -name clk -period 125 [get_ports clk]
+set_propagated_clock [all_clocks]
 read_vcd -scope power_top/control logic.vcd
 report_activity_annotation
 report_power
@@ -37,7 +39,7 @@ report_power
 
 
 def gate_netlist(folder, start):
-    netlist = synthesise_control(folder)
+    netlist = routed_netlist()
     wrapper = WRAPPER.replace("START", f"{start * 1e9:.3f}")
     (folder / "power_top.v").write_text(wrapper)
     target = folder / "power_top"
@@ -59,7 +61,10 @@ def average(waves, name, start, stop):
 
 
 def logic_power(folder, netlist):
-    (folder / "power.tcl").write_text(STA.format(liberty=LIBERTY, netlist=netlist))
+    spef = netlist.with_suffix(".spef")
+    if not spef.is_file():
+        raise SimulationError(f"{spef} not found")
+    (folder / "power.tcl").write_text(STA.format(liberty=LIBERTY, netlist=netlist, spef=spef))
     output = run(["sta", "-no_splash", "-exit", "power.tcl"], folder, "sta")
     unannotated = None
     for line in output.splitlines():

@@ -4,6 +4,10 @@ current_design pumrange_control
 set period 125.0
 create_clock -name clk -period $period [get_ports clk]
 
+# FANOUT
+# The kit's Liberty sets no fanout limit, so the resizer and the fanout check take this one
+set_max_fanout 16 [current_design]
+
 # PORTS
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 [all_outputs]

@@ -8,6 +8,10 @@ set_propagated_clock [all_clocks]
 # CHECKS
 check_setup -verbose
 report_check_types -max_slew -max_capacitance -max_fanout -violators
+puts "max slew violations [sta::max_slew_violation_count]"
+puts "max capacitance violations [sta::max_capacitance_violation_count]"
+puts "max fanout violations [sta::max_fanout_violation_count]"
+puts "max fanout limit [sta::max_fanout_check_limit]"
 
 # SLACK
 report_worst_slack -max -digits 4

@@ -21,16 +21,16 @@ module pumrange_control (
 );
 
   // FRAME EDGES
-  localparam int FRAME = 160;
-  localparam int SAMPLE = 16;
-  localparam int HOLD = 17;
-  localparam int DECIDE = 18;
-  localparam int RAMP_START = 50;
-  localparam int RAMP_COUNTS = 80;
-  localparam int OUTPUT = RAMP_START + RAMP_COUNTS;
-  localparam int PEDESTAL = 16;
-  localparam int LATENCY = 1;
-  localparam int HOLDOFF = 4;
+  localparam logic [7:0] FRAME = 8'd160;
+  localparam logic [7:0] SAMPLE = 8'd16;
+  localparam logic [7:0] HOLD = 8'd17;
+  localparam logic [7:0] DECIDE = 8'd18;
+  localparam logic [7:0] RAMP_START = 8'd50;
+  localparam logic [7:0] RAMP_COUNTS = 8'd80;
+  localparam logic [7:0] OUTPUT = RAMP_START + RAMP_COUNTS;
+  localparam logic [6:0] PEDESTAL = 7'd16;
+  localparam logic [6:0] LATENCY = 7'd1;
+  localparam logic [2:0] HOLDOFF = 3'd4;
 
   // RESET SYNCHRONISER
   logic [1:0] reset_sync;
@@ -46,10 +46,10 @@ module pumrange_control (
   logic [7:0] edge_count;
   logic [7:0] next_edge;
 
-  assign next_edge = (edge_count == FRAME - 1) ? 8'd0 : edge_count + 8'd1;
+  assign next_edge = (edge_count == FRAME - 8'd1) ? 8'd0 : edge_count + 8'd1;
 
   always_ff @(posedge clk or posedge reset)
-    if (reset) edge_count <= FRAME - 1;
+    if (reset) edge_count <= FRAME - 8'd1;
     else edge_count <= next_edge;
 
   // MODE AND RANGE SELECTION
@@ -75,7 +75,7 @@ module pumrange_control (
       below_count    <= '0;
       frame_gain1    <= 1'b0;
     end else begin
-      if (next_edge == 0) frame_mode <= mode;
+      if (next_edge == 8'd0) frame_mode <= mode;
 
       if (next_edge == DECIDE) begin
         frame_gain1 <= decide_gain1;
@@ -85,7 +85,7 @@ module pumrange_control (
           selector_gain1 <= decide_gain1;
           below_count    <= '0;
         end else if (selector_gain1) begin
-          if (below_count == HOLDOFF - 1) begin
+          if (below_count == HOLDOFF - 3'd1) begin
             selector_gain1 <= 1'b0;
             below_count    <= '0;
           end else begin
@@ -105,7 +105,6 @@ module pumrange_control (
       bps      <= 1'b1;
       rst8     <= 1'b1;
       amp8     <= 1'b0;
-      selamp   <= 1'b0;
       rramp    <= 1'b1;
       rwin     <= 1'b0;
       cwin     <= 1'b0;
@@ -119,19 +118,19 @@ module pumrange_control (
       if (next_edge < SAMPLE) begin
         rst8   <= 1'b1;
         amp8   <= 1'b0;
-        selamp <= 1'b0;
       end else if (next_edge < DECIDE) begin
         rst8   <= 1'b0;
       end else if (next_edge == DECIDE) begin
         rst8   <= decide_gain1;
         amp8   <= !decide_gain1;
-        selamp <= !decide_gain1;
       end else if (next_edge == OUTPUT) begin
         rst8   <= 1'b1;
         amp8   <= 1'b0;
-        selamp <= 1'b0;
       end
     end
+
+  // The mux moves with the array's bottom plates, so one register drives both.
+  assign selamp = amp8;
 
   always_ff @(negedge clk or posedge reset)
     if (reset) trk_fall <= 1'b1;
@@ -161,21 +160,18 @@ module pumrange_control (
     end
 
   // OUTPUT REGISTER
-  // The last ramp sample arrives on the output edge itself, so the result takes it in.
-  logic [6:0] final_counts;
-  logic       final_tripped;
+  // A trip on the 80th evaluation reaches the counter only on the output edge, and it reads
+  // 63 at either gain, the same as no trip. Only the trips counted before that edge need a sum.
   logic [6:0] removed;
   logic [5:0] result;
 
-  assign final_counts  = tripped ? counts : counts + 7'd1;
-  assign final_tripped = tripped || cdec;
-  assign removed       = frame_gain1 ? 7'(LATENCY) : 7'(LATENCY + PEDESTAL);
+  assign removed = frame_gain1 ? LATENCY : LATENCY + PEDESTAL;
 
   always_comb begin
-    if (!final_tripped) result = 6'd63;
-    else if (final_counts <= removed) result = 6'd0;
-    else if (final_counts - removed > 7'd63) result = 6'd63;
-    else result = 6'(final_counts - removed);
+    if (!tripped) result = 6'd63;
+    else if (counts <= removed) result = 6'd0;
+    else if (counts - removed > 7'd63) result = 6'd63;
+    else result = 6'(counts - removed);
   end
 
   always_ff @(posedge clk or posedge reset)

@@ -19,9 +19,14 @@ trap 'rm -rf "$scratch"' EXIT
 rm -rf "$work"/{logs,objects,reports,results}
 TMPDIR=$scratch "${orfs[@]}" finish
 
-# TIMING ONE CORNER AT A TIME
 results=$work/results/sky130hd/pumrange_control/base
 reports=$work/reports/sky130hd/pumrange_control/base
+
+# ANTENNAS OF THE FINAL LAYOUT
+RESULTS_DIR=$results REPORTS_DIR=$reports openroad -no_init -exit "$root/flow/antenna_report.tcl" \
+  > "$reports/antenna_final.log" 2>&1
+
+# TIMING ONE CORNER AT A TIME
 for corner in slow fast; do
   liberty=$("${orfs[@]}" -s "print-${corner^^}_LIB_FILES" | sed -n "s/^${corner^^}_LIB_FILES: //p")
   [ -f "$liberty" ] || { echo "flow: no Liberty file for the $corner corner" >&2; exit 1; }

@@ -51,6 +51,23 @@ name = "holdoff_at_zero"
 group = "holdoff"
 levels_mv = [800, 0, 0, 0, 0, 0, 0]
 
+[[case]]
+name = "holdoff_mode_11"
+group = "holdoff"
+mode = "11"
+about = "the second auto code holds off as 00 does, so a decode that forces gain 1 in 11 is caught"
+levels_mv = [500, 60, 60, 60, 60, 60, 60]
+
+[[case]]
+name = "holdoff_across_auto_codes"
+group = "holdoff"
+about = "pins changed 00 to 11 to 00 in the middle of the hold-off leave its count running"
+levels_mv = [500, 60, 60, 60, 60, 60, 60]
+events = [
+  {frame = 1, edge = 100, mode = "11"},
+  {frame = 3, edge = 100, mode = "00"},
+]
+
 # MODES
 [[case]]
 name = "forced_gain1"

@@ -4,14 +4,19 @@ Each failure met while building pumrange, with its cause and the fix. A figure h
 
 ## Control logic
 
-- The output register first took the count as it stood before the output edge, so a trip seen on the 80th evaluation was lost and every code came out one count low. The last ramp sample arrives on the output edge itself. The result is now formed from the count including that sample (`final_counts`, `final_tripped`).
+- The output register once took the count as it stood before the output edge, and every code came out one count low; the note here then credited the fix to two terms that added the sample of the output edge (`final_counts`, `final_tripped`). Those terms serve only a trip on the 80th evaluation, which reaches the counter on the output edge itself and reads 63 at either gain (80 less 17 at gain 8, 79 clamped at gain 1), exactly as a ramp that never trips. They changed no output in any case, so they were removed. The logic bench reads no failure without them, as it read none with them.
+- The control had 42 register bits and its routed netlist 41 flip-flops, because `amp8` and `selamp` always took the same value and synthesis merged them. `selamp` is now `amp8` itself, so the RTL's 41 register bits and the routed netlist's flip-flops can be held equal (logic_reset bench, flip_flop_shortfall).
+- The frame constants were 32-bit integers compared with 8-bit counters, which Verilator's lint reported 20 times. They are now sized to the registers they meet (`verilator --lint-only -Wall` is clean).
+- `mode` is registered at edge 0 without a synchroniser, so the pins must meet setup and hold at that rising edge of `clk`, as any synchronous input. The datasheet says so; a change at another edge is taken at the next frame.
 
 ## Control logic flow
 
-`scripts/flow.sh` (`make flow`) takes the control through the stock OpenROAD flow on sky130hd and then times the routed netlist with OpenSTA once for each library corner, with the flow's extracted parasitics and the same SDC. The logic_flow bench runs it into its own folder and reads the detailed router's DRC report, the antenna check after routing and the two timing reports. The SDC puts a 5% derate on every delay (0.95 early, 1.05 late).
+`scripts/flow.sh` (`make flow`) takes the control through the stock OpenROAD flow on sky130hd and then times the routed netlist with OpenSTA once for each library corner, with the flow's extracted parasitics and the same SDC, and checks the antennas of every net of the final layout. `make check` runs it into build/flow beside the drawn cells' sign-offs, before the converter's. The logic_flow bench reads the detailed router's DRC report, the verbose antenna report (every net listed, its count held against the route log's last check), and from each timing report the worst slacks and the counts of slew, capacitance and fanout violations. The logic bench and the reset test simulate the flow's routed netlist beside the RTL, and the power bench takes the logic's power from it with its extracted parasitics. The SDC puts a 5% derate on every delay (0.95 early, 1.05 late).
 
 - We use the -40 C views for both corners, ss at 1.60 V and ff at 1.95 V. At 1.6 V the ss cells are slower cold than hot (a dfrtp_1 clock-to-output of 0.59 ns at -40 C against 0.57 ns at 100 C), so the cold view covers the 0 to 100 C range of the specification.
 - `rdec` and `cdec` are constrained from the falling edge on which the comparators evaluate, with 40 ns allowed for the decision. `mode` and every output have 25 ns, a fifth of the clock. `rst_n` is a false path, because its release is synchronised inside.
+- The kit's Liberty gives no fanout limit, so a fanout check found nothing by construction. The SDC sets a limit of 16, which the resizer repairs and the timing reports count.
+- The route step writes its antenna report only when a net violates, so an empty report stood for zero. `flow/antenna_report.tcl` lists every net of the final layout instead.
 - The worst hold check is the removal of the synchroniser's reset at the registers it clears. The flow repairs hold with both corners loaded and a 0.1 ns margin.
 - The tie cell that feeds the synchroniser's first stage is padded by one site on each side before every legalisation (`flow/tie_padding.tcl`), because a `conb_1` beside some cells breaks npc.2 on sky130hd. The platform's KLayout deck, run by hand with its front-end rules switched on, found no error on the layout with or without the padding. Neither that run nor an LVS is part of the bench.
 
@@ -60,6 +65,7 @@ The stage is drawn by `scripts/layout/gain8.tcl` (`make layout`) as one cell of 
 - The 0.2 V tap with 3 pF of decoupling left 84 uV unsettled after one track at ss_cold. Two 1 pF units leave 2 uV.
 - The pedestal step on `held` was 1.10 mV at 80 mV at ff_hot (track_hold bench), over the 1 mV budget, with the NMOS dummy at 0.42/1.4. Its channel charge lands wholly on `held`, and at ff_hot it outweighed the gate's own. At 0.42/1.3 the step is 0.2 to 0.7 mV at every corner and crossing.
 - In a gain-1 frame `held` sits near 0 V with the amp side of the mux at the 0.2 V tap, where the mux's low-vt NMOS has zero gate-source voltage. With the input gate also leaking toward a 0.8 V input, `held` drifts 0.92 mV over 14 us at ff_hot (hold bench, row hold_held_low_drift). A 1 um long amp-side NMOS would take it to 0.72 mV. It was left at 0.5 um, because the ramp comparator's kick figures rest on that device.
+- The track_hold and hold benches loaded `held` with 30 fF for the ramp comparator and had no range comparator on it. With the range comparator and the ramp comparator behind the mux in place, both idle in precharge, the pedestal at ff_hot rose from 0.54 to 0.81 mV at 0 V and from 0.71 to 0.93 mV at 80 mV (track_hold bench at ff_hot, schematic). The same deck without the range comparator gives 0.43 mV at 0 V, so its input pair is what moves it, most likely because the extra capacitance on `held` takes more of the gate's channel charge than the half-size dummy returns. Every corner and the three fast crossings stay within 1 mV (0.82 mV worst, ff_cold_high), so the dummies were left as they are. The gain-1 hold drift reads 0.89 mV at ff_hot with the same loads.
 - The divider draws 2.83 uA with low resistors (ff_hot), over its 2.5 uA budget. No limit of the specification rests on it, and the power row has room, so it stands.
 
 ## Ramp reference and ramp
