@@ -22,6 +22,11 @@ export HOLD_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.6
 
+# CLOCK TREE
+# The default buffer list put clkbuf_16 on a tree of 41 flip-flops, which took 13.8 of the logic's
+# 31.6 uW at tt. Six clkbuf_4 take 9.0 of 26.7 uW (power bench, tt), with setup slack to spare at 8 MHz.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
+
 # TIE CELL PADDING
 export PRE_DETAIL_PLACE_TCL = $(PROJECT_ROOT)/flow/tie_padding.tcl
 export PRE_CTS_TCL = $(PROJECT_ROOT)/flow/tie_padding.tcl

@@ -17,6 +17,7 @@ Each failure met while building pumrange, with its cause and the fix. A figure h
 - `rdec` and `cdec` are constrained from the falling edge on which the comparators evaluate, with 40 ns allowed for the decision. `mode` and every output have 25 ns, a fifth of the clock. `rst_n` is a false path, because its release is synchronised inside.
 - The kit's Liberty gives no fanout limit, so a fanout check found nothing by construction. The SDC sets a limit of 16, which the resizer repairs and the timing reports count.
 - The route step writes its antenna report only when a net violates, so an empty report stood for zero. `flow/antenna_report.tcl` lists every net of the final layout instead.
+- The power bench first took the logic's power from a Yosys netlist with no clock tree and no wires, 15.9 uW at tt. From the routed netlist with its parasitics and propagated clock it read 31.6 uW, 13.8 uW of it in a clock tree of clkbuf_16 cells for 41 flip-flops. With the clock tree's buffers limited to clkbuf_2 and clkbuf_4 the flow builds six clkbuf_4, and the logic takes 26.7 uW, 9.0 uW of it in the clock (power bench, tt). The setup slack is 21.0 ns slow and 22.2 ns fast.
 - The worst hold check is the removal of the synchroniser's reset at the registers it clears. The flow repairs hold with both corners loaded and a 0.1 ns margin.
 - The tie cell that feeds the synchroniser's first stage is padded by one site on each side before every legalisation (`flow/tie_padding.tcl`), because a `conb_1` beside some cells breaks npc.2 on sky130hd. The platform's KLayout deck, run by hand with its front-end rules switched on, found no error on the layout with or without the padding. Neither that run nor an LVS is part of the bench.
 
