@@ -20,14 +20,18 @@ $(BUILD)/rtl/pumrange_control: rtl/pumrange_control.sv
 	iverilog -g2012 -Wall -o $@ $<
 
 # LAYOUT
-# The gain-8 stage, drawn by a Magic script with the kit's device generators
+# The gain-8 stage and the ramp core, each drawn by a Magic script with the kit's device generators
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(BUILD)/gds/gain8.gds
+layout: $(BUILD)/gds/gain8.gds $(BUILD)/gds/ramp_core.gds
 
-$(BUILD)/gds/gain8.gds: scripts/layout/gain8.tcl
+$(BUILD)/gds/gain8.gds: scripts/layout/gain8.tcl scripts/layout/draw.tcl
 	@mkdir -p $(dir $@)
 	GAIN8_OUT=$(dir $@) magic -dnull -noconsole -rcfile $(MAGICRC) $<
+
+$(BUILD)/gds/ramp_core.gds: scripts/layout/ramp_core.tcl scripts/layout/draw.tcl
+	@mkdir -p $(dir $@)
+	RAMP_CORE_OUT=$(dir $@) magic -dnull -noconsole -rcfile $(MAGICRC) $<
 
 # CONTROL LOGIC FLOW
 # The stock OpenROAD flow on sky130hd, then OpenSTA at each library corner. Set NUM_CORES to hold it to fewer cores.

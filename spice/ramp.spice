@@ -1,8 +1,9 @@
 * RAMP
-.subckt ramp vgate vcas rst out vdd vss
+.subckt ramp vgate vcas rst out vdd_ramp vdd vss
 
 * copy of the reference source
-xp_src src vgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Its source has a supply port of its own, so that the ramp current can be metered.
+xp_src src vgate vdd_ramp vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp_cas out vcas src vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * reset
@@ -44,6 +45,4 @@ xc_u29 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xc_u30 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xc_u31 out vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
-cw_out out vss 10f
-cw_src src vss 2f
 .ends ramp

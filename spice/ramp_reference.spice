@@ -91,7 +91,4 @@ xn_boost vgate fold_x x vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122
 * copies off, and the start-up took 31 to 40 us.
 xc_comp vgate vbp sky130_fd_pr__cap_mim_m3_1 w=42.3 l=42.3
 
-cw_x x vss 5f
-cw_vgate vgate vss 8f
-cw_vcas vcas vss 4f
 .ends ramp_reference
