@@ -88,14 +88,13 @@ rect metal4 -11.0 [expr {$out_y-0.5}] [expr {7*$pitch-0.23}] [expr {$out_y+0.5}]
 
 # REFERENCE SWITCHES
 # Under the gap between rows 0 and 1, below the reference units, each plate's pair of switches
-# mirrored about column 4. A plate reaches its switches through a metal4 tab, a metal3 island
-# in a hole of the sheet, 1.34 um from every cap (capm.11), and a metal2 stub.
+# mirrored about column 4. A plate reaches its switches straight down: a metal4 tab, a via stack
+# on a metal3 island in a hole of the sheet, 1.34 um from every cap (capm.11), and a metal2 stub
+# between its two drains. x runs under row 0, where only a via2 may not go (capm.8).
 set switch_y [expr {$pitch/2.0 + 0.1}]
-set island_lo [expr {$c_half + 1.35}]
-set island_hi [expr {$pitch - $c_half - 1.35}]
-set plate_y [expr {$island_lo + 0.2}]
-set via3_y [expr {$island_hi - 0.2}]
-set sw_tracks [dict create a $plate_y b $plate_y vss [expr {$plate_y-0.7}] x [expr {$plate_y-1.4}]]
+set island_y [expr {$c_half + 1.35 + 0.25}]
+set x_y [expr {$c_half - 0.56}]
+set sw_tracks [dict create a $island_y b $island_y vss [expr {$c_half + 0.29}] x $x_y]
 set sw_gates [dict create ph1 [expr {$switch_y+1.15}] ph2 [expr {$switch_y+1.85}]]
 set a_x0 31.14
 set sw_a [row $a_x0 $switch_y 0 [list \
@@ -111,36 +110,31 @@ set sw_b [row $b_x0 $switch_y 0 [list \
     [list n $switch_w $switch_l b ph2 x] \
     {ptap vss} \
 ] $sw_tracks $sw_gates]
-set a_tab [expr {$a_x0 + $group_w + 0.6}]
-set b_tab [expr {2*$axis - $a_tab}]
-foreach {plate span tx} [list a $sw_a $a_tab b $sw_b $b_tab] {
-    track $span $plate $plate_y $tx
-    unrect metal3 [expr {$tx-1.5}] [expr {$c_half+0.2}] [expr {$tx+1.5}] [expr {$pitch-$c_half-0.2}]
-    rect metal3 [expr {$tx-0.4}] $island_lo [expr {$tx+0.4}] $island_hi
-    via2 $tx $plate_y
-    via3 $tx $via3_y
-    rect metal4 [expr {$tx-0.3}] [expr {$via3_y-0.2}] [expr {$tx+0.3}] [expr {$pitch-$m4_half+0.3}]
-    # vss to the sheet in the gap, clear of the caps
+foreach {plate span} [list a $sw_a b $sw_b] {
+    set tx [expr {([lindex [dict get $span $plate] 0] + [lindex [dict get $span $plate] 1])/2.0}]
+    track $span $plate $island_y
+    unrect metal3 [expr {$tx-1.0}] [expr {$c_half+0.2}] [expr {$tx+1.0}] [expr {$pitch-$c_half-0.2}]
+    stack $tx $island_y 2 4
+    rect metal4 [expr {$tx-0.3}] [expr {$island_y-0.2}] [expr {$tx+0.3}] [expr {$pitch-$m4_half+0.3}]
+    # vss to the sheet at the tap, clear of the caps
     set vx [lindex [dict get $span vss] [expr {$plate eq "a" ? 0 : 1}]]
     track $span vss [dict get $sw_tracks vss]
     via2 $vx [dict get $sw_tracks vss]
 }
-# clock phases down to the south edge, on metal1 beside each group
+# clock phases to the south edge on metal1, the outer gate outward and the inner one inward
 set ph_y [dict create ph1 -7.5 ph2 -8.2]
-foreach {span side} [list $sw_a -1 $sw_b 1] {
-    set edge [expr {$side < 0 ? $a_x0 : $b_x0 + $group_w}]
-    set k 0
-    foreach ph {ph1 ph2} {
-        set vx [expr {$edge + $side*(0.5 + 0.7*$k)}]
+foreach {span left outer inner out_side} [list $sw_a $a_x0 ph1 ph2 -1 $sw_b $b_x0 ph2 ph1 1] {
+    set right [expr {$left + $group_w}]
+    foreach ph [list $outer $inner] side [list $out_side [expr {-$out_side}]] {
+        set vx [expr {$side < 0 ? $left - 0.5 : $right + 0.5}]
         set gy [dict get $sw_gates $ph]
         track $span g:$ph $gy $vx
         via1 $vx $gy
         rect metal1 [expr {$vx-0.13}] [dict get $ph_y $ph] [expr {$vx+0.13}] $gy
         via1 $vx [dict get $ph_y $ph]
-        incr k
     }
 }
-set ph_x2 [expr {$b_x0 + $group_w + 1.2 + 0.16}]
+set ph_x2 [expr {$b_x0 + $group_w + 0.66}]
 foreach ph {ph1 ph2} {
     rect metal2 -22.0 [expr {[dict get $ph_y $ph]-0.16}] $ph_x2 [expr {[dict get $ph_y $ph]+0.16}]
 }
@@ -169,7 +163,6 @@ set res_x2 [expr {$res_x + $res_pitch_x + $res_half + 0.93 + 0.5}]
 set res_y2 [expr {$res_y + $res_pitch_y + $res_half + 0.2 + 0.5}]
 rect metal3 $sheet_x2 -5.5 $res_x2 $res_y2
 set x_island [expr {$sheet_x2 + 2.0}]
-set x_y [dict get $sw_tracks x]
 unrect metal3 [expr {$x_island-1.0}] [expr {$x_y-1.2}] [expr {$x_island+1.0}] [expr {$x_y+1.2}]
 stack $x_island $x_y 2 4
 rect metal4 [expr {$x_island-0.3}] [expr {$x_y-0.3}] [expr {$res_x - $res_half}] [expr {$x_y+0.3}]
