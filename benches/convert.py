@@ -46,8 +46,7 @@ def ramp_job(corner, vvp):
     """
     timing = model_ramp_timing()
     body = (pins(corner, [0.0], timing) + "\n" + BLOCKS
-            + "xreference tap200 ph1 ph1_b ph2 ph2_b vgate vcas vbn vbp vbnc vbpc vdd 0 ramp_reference\n"
-            + "xramp vgate vcas ramp_rst ramp vdd 0 ramp\n"
+            + "xramp_core tap200 ph1 ph1_b ph2 ph2_b ramp_rst ramp vbn vbp vbnc vbpc vdd vdd 0 ramp_core\n"
             + "xcompare sig ramp ceval cdec vbn vbp vdd 0 ramp_comparator\n"
             + "vsignal sig_source 0 0.5\nrsignal sig_source sig 5k\nvrange rdec 0 0\n\n"
             + logic(corner, "gain8", vvp))

@@ -22,11 +22,10 @@ ctap_load tap200 0 50f
 
 * RAMP REFERENCE AND RAMP
 vsense_ref vdd vdd_ref 0
-xref tap200 ph1 ph1_b ph2 ph2_b vgate vcas vbn vbp vbnc vbpc vdd_ref vss ramp_reference
+xcore tap200 ph1 ph1_b ph2 ph2_b rst out vbn vbp vbnc vbpc vdd_ramp vdd_ref vss ramp_core
 
 * the ramp copy has its own supply branch so that its source current can be read
 vsense vdd vdd_ramp 0
-xramp vgate vcas rst out vdd_ramp vss ramp
 
 * reset open from edge 50 to edge 130 of every 160-clock frame
 vrst rst_in 0 pulse({vdd} 0 6.25u 1n 1n 9.999u 20u)

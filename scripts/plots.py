@@ -85,7 +85,7 @@ def settling(folder, output):
     figure.savefig(output, dpi=90)
 
 
-BLOCK_NAMES = {"compare": "ramp comparator", "reference": "ramp reference", "range": "range comparator",
+BLOCK_NAMES = {"compare": "ramp comparator", "ramp_core": "ramp reference and ramp", "range": "range comparator",
                "hold_in": "track-and-hold, vin", "hold_tap": "track-and-hold, tap", "gain8": "gain-8 stage"}
 
 

@@ -21,8 +21,7 @@ xrange held held_tap reval rdec vdd vss range_comparator
 
 * ramp
 xmux held amp sig sh sh_b sa sa_b vdd vss mux
-xreference tap200 ph1 ph1_b ph2 ph2_b vgate vcas vbn vbp vbnc vbpc vdd vss ramp_reference
-xramp vgate vcas ramp_rst ramp vdd vss ramp
+xramp_core tap200 ph1 ph1_b ph2 ph2_b ramp_rst ramp vbn vbp vbnc vbpc vdd vdd vss ramp_core
 xcompare sig ramp ceval cdec vbn vbp vdd vss ramp_comparator
 
 * wire loads between blocks
@@ -32,5 +31,4 @@ cw_amp amp vss 4f
 cw_sig sig vss 3f
 cw_ramp ramp vss 5f
 cw_tap200 tap200 vss 6f
-cw_vgate vgate vss 3f
 .ends pumrange
