@@ -84,7 +84,8 @@ for {set c 1} {$c <= 7} {incr c} {
     }
 }
 set out_y [expr {5.5*$pitch}]
-rect metal4 -11.0 [expr {$out_y-0.5}] [expr {7*$pitch-0.23}] [expr {$out_y+0.5}]
+set out_col -25.5
+rect metal4 [expr {$out_col-0.3}] [expr {$out_y-0.5}] [expr {7*$pitch-0.23}] [expr {$out_y+0.5}]
 
 # REFERENCE SWITCHES
 # Under the gap between rows 0 and 1, below the reference units, each plate's pair of switches
@@ -194,18 +195,47 @@ rect metal3 $comp_x1 $comp_y1 $comp_x2 $comp_y2
 # TRANSISTOR ROWS
 # Above the array, from the bottom: the servo's nmos, the input pair, the mirror and copies,
 # the long tail devices, and the two sources with their cascodes. Each net of a row has its
-# own metal2 track, and nets that leave a row meet on metal3 columns west of the array.
-# Rows leave room for the pair and the sources to grow four times in area.
-proc band {y0 step nets} {
+# own metal2 track. Nets that leave a row meet on metal3 columns west of the array, and vgate
+# and vcas on columns of their own east of the rows, away from x and the servo's inner nodes.
+# out runs on a metal4 column west of everything. In a list of tracks, "-" leaves a slot empty
+# and nets joined by "/" share one, where their spans do not overlap.
+# The pair and the sources are placed for fingers up to grow_w wide, so that they can grow
+# four times in area.
+set grow_w 8.0
+set pitch_track 0.7
+set cursor 82.7
+proc band {nets} {
+    global cursor pitch_track
     set d [dict create]
-    set k 0
-    foreach net $nets { dict set d $net [expr {$y0 + $k*$step}]; incr k }
+    foreach slot $nets {
+        foreach net [split $slot /] { if {$net ne "-"} { dict set d $net $cursor } }
+        set cursor [expr {$cursor + $pitch_track}]
+    }
+    set cursor [expr {$cursor - $pitch_track}]
     return $d
+}
+# a row of nmos (s = -0.155, gate pad 0.275 out) or pmos (s = -0.18, pad 0.32 out), fingers up to wmax
+proc stacked {type flip wmax items lower upper} {
+    global cursor
+    set s [expr {$type eq "n" ? -0.155 : -0.18}]
+    set pad [expr {$type eq "n" ? 0.275 : 0.32}]
+    set below [band $lower]
+    if {$flip} {
+        set y [expr {$cursor + 0.8 + $pad - $s + $wmax/2.0}]
+        set cursor [expr {$y - $s + $wmax/2.0 + 0.7}]
+    } else {
+        set y [expr {$cursor + 0.7 - $s + $wmax/2.0}]
+        set cursor [expr {$y + $s + $wmax/2.0 + $pad + 0.8}]
+    }
+    set above [band $upper]
+    set cursor [expr {$cursor + 0.7}]
+    if {$flip} { set sd $above; set g $below } else { set sd $below; set g $above }
+    return [list [row 0.0 $y $flip $items $sd $g] $sd $g $y]
 }
 set bus [dict create]
 set k 0
-foreach net {vss x out vdd vgate vcas tail vbs fold_x fold_t mir} {
-    dict set bus $net [expr {-8.5 - 0.7*$k}]
+foreach net {vss x vdd tail fold_x fold_t mir vbs} {
+    dict set bus $net [expr {-8.5 - 1.4*$k}]
     incr k
 }
 proc tobus {span key y} {
@@ -219,12 +249,8 @@ proc tobus {span key y} {
 array set column {}
 
 # servo nmos
-set r1_y 90.2
-set r1_sd [band 82.0 0.7 {out vss vdd x vgate vcas mir fold_x fold_t vbs}]
-set r1_g [band 92.3 0.7 {rst fold_x vbn vbnc vbs}]
-set r1 [row 0.0 $r1_y 0 [list \
+lassign [stacked n 0 2.0 [list \
     {ptap vss} \
-    [list n $reset_w $reset_l out rst vss] \
     [list n $pre_w $pre_l vdd fold_x x] \
     [list n $boost_w $boost_l vgate fold_x x] \
     [list n $ncas_w $ncas_l vcas vbn vss] \
@@ -236,13 +262,10 @@ set r1 [row 0.0 $r1_y 0 [list \
     [list n $diode_w $diode_l vbs vbs vss] \
     [list n $sink_w $sink_l fold_t vbs vss] \
     {ptap vss} \
-] $r1_sd $r1_g]
+] {vgate vss x vdd vcas - mir fold_x fold_t vbs} {fold_x vbn vbnc vbs}] r1 r1_sd r1_g
 
 # input pair, common centroid with end dummies
-set r2_y 102.5
-set r2_g [band 95.8 0.7 {x tap200 vdd}]
-set r2_sd [band 107.4 0.7 {fold_x fold_t tail vdd}]
-set r2 [row 0.0 $r2_y 1 [list \
+lassign [stacked p 1 $grow_w [list \
     {ntap vdd} \
     [list plvt $pair_w $pair_l vdd vdd vdd] \
     [list plvt $pair_w $pair_l fold_x x tail] \
@@ -252,16 +275,10 @@ set r2 [row 0.0 $r2_y 1 [list \
     [list plvt $pair_w $pair_l tail x fold_x] \
     [list plvt $pair_w $pair_l vdd vdd vdd] \
     {ntap vdd} \
-] $r2_sd $r2_g]
+] {tap200 vdd x} {fold_x fold_t tail vdd}] r2 r2_sd r2_g
 
 # mirror, tail and sink copies, cascode diode
-set r3_y 116.3
-set r3_sd [band 110.2 0.7 {local2 local1 vcas vbs tail vgate mir vdd}]
-set r3_g [band 117.9 0.7 {mir vbpc vgate vcas}]
-set r3_sd [dict merge $r3_sd [dict create mtop_x [dict get $r3_sd local1] tv1 [dict get $r3_sd local1] \
-    sc1 [dict get $r3_sd local1] mtop_t [dict get $r3_sd local2] tv2 [dict get $r3_sd local2] \
-    sc2 [dict get $r3_sd local2]]]
-set r3 [row 0.0 $r3_y 0 [list \
+lassign [stacked p 0 1.0 [list \
     {ntap vdd} \
     [list p $mirror_w $mirror_l vdd mir mtop_x] \
     [list p $mcas_w $mcas_l mtop_x vbpc mir] \
@@ -278,15 +295,10 @@ set r3 [row 0.0 $r3_y 0 [list \
     {ntap vdd} \
     [list p $pcas_w $pcas_l vcas vcas vdd] \
     {ntap vdd} \
-] $r3_sd $r3_g]
+] {mtop_t/tv2/sc2 mtop_x/tv1/sc1 vgate vdd vcas - tail mir - vbs} {vcas vbpc mir vgate}] r3 r3_sd r3_g
 
 # tail and replica from vbp
-set r4_y 122.0
-set r4_g [band 120.7 0.7 {vbp}]
-set r4_sd [band 123.1 0.7 {local1 local2 tail vbs vdd}]
-set r4_sd [dict merge $r4_sd [dict create ts1 [dict get $r4_sd local1] sb1 [dict get $r4_sd local1] \
-    ts2 [dict get $r4_sd local2] sb2 [dict get $r4_sd local2]]]
-set r4 [row 0.0 $r4_y 1 [list \
+lassign [stacked p 1 $tail_w [list \
     {ntap vdd} \
     [list p $tail_w $tail_l tail vbp ts1] \
     {ntap vdd} \
@@ -300,13 +312,10 @@ set r4 [row 0.0 $r4_y 1 [list \
     {ntap vdd} \
     [list p $tail_w $tail_l sb2 vbp vdd] \
     {ntap vdd} \
-] $r4_sd $r4_g]
+] {vbp} {vbs ts1/sb1 ts2/sb2 tail vdd}] r4 r4_sd r4_g
 
 # reference and ramp sources with their cascodes, interdigitated about the centre
-set r5_y 134.8
-set r5_sd [band 126.6 0.7 {src_m src_r out vdd_ramp x vdd}]
-set r5_g [band 139.7 0.7 {vgate vcas vdd}]
-set r5 [row 0.0 $r5_y 0 [list \
+lassign [stacked p 0 $grow_w [list \
     {ntap vdd} \
     [list p $source_w $source_l vdd vdd vdd] \
     [list p $cascode_w $cascode_l x vcas src_r] \
@@ -320,31 +329,52 @@ set r5 [row 0.0 $r5_y 0 [list \
     [list p $cascode_w $cascode_l src_r vcas x] \
     [list p $source_w $source_l vdd vdd vdd] \
     {ntap vdd} \
-] $r5_sd $r5_g]
+] {x src_r src_m vdd out vdd_ramp} {vgate vdd vcas}] r5 r5_sd r5_g
+
+# ramp reset, west of the columns, where out meets no servo net
+set r0_y 66.0
+set r0_sd [dict create out 64.2 vss 63.5]
+set r0_g [dict create rst 67.3]
+set r0 [row -23.0 $r0_y 0 [list \
+    {ptap vss} \
+    [list n $reset_w $reset_l out rst vss] \
+] $r0_sd $r0_g]
 
 # ROW WIRING
-foreach {span sd g} [list $r1 $r1_sd $r1_g $r2 $r2_sd $r2_g $r3 $r3_sd $r3_g $r4 $r4_sd $r4_g $r5 $r5_sd $r5_g] {
-    dict for {net y} $sd {
-        if {![dict exists $span $net]} continue
-        if {[dict exists $bus $net]} {
-            tobus $span $net $y
-        } elseif {$net eq "vdd_ramp"} {
-            track $span $net $y -7.5
-        } else {
-            track $span $net $y
+set east [dict create vgate [expr {$comp_x + 2.0}] vcas [expr {$comp_x + 6.0}]]
+foreach {span sd g} [list $r0 $r0_sd $r0_g $r1 $r1_sd $r1_g $r2 $r2_sd $r2_g $r3 $r3_sd $r3_g $r4 $r4_sd $r4_g $r5 $r5_sd $r5_g] {
+    foreach {bands prefix} [list $sd "" $g "g:"] {
+        dict for {net y} $bands {
+            set key $prefix$net
+            if {![dict exists $span $key]} continue
+            if {[dict exists $bus $net]} {
+                tobus $span $key $y
+            } elseif {[dict exists $east $net]} {
+                set cx [dict get $east $net]
+                track $span $key $y "" $cx
+                via2 $cx $y
+                lappend east_ys($net) $y
+            } elseif {$net eq "out"} {
+                track $span $key $y $out_col
+                stack $out_col $y 2 4
+                lappend out_ys $y
+            } elseif {$net eq "rst"} {
+                track $span $key $y -23.5
+            } elseif {$net in {vdd_ramp tap200 vbn vbnc vbpc vbp}} {
+                track $span $key $y -7.5
+            } else {
+                track $span $key $y
+            }
         }
-    }
-    dict for {net y} $g {
-        if {![dict exists $span g:$net]} continue
-        if {[dict exists $bus $net]} { tobus $span g:$net $y } else { track $span g:$net $y -7.5 }
     }
 }
 # x from the switches, out from the array
 track $sw_a x $x_y [dict get $bus x] $x_island
 via2 [dict get $bus x] $x_y
 lappend column(x) $x_y
-via3 [dict get $bus out] $out_y
-lappend column(out) $out_y
+
+lappend out_ys $out_y
+rect metal4 [expr {$out_col-0.3}] [expr {[tcl::mathfunc::min {*}$out_ys]-0.3}] [expr {$out_col+0.3}] [expr {[tcl::mathfunc::max {*}$out_ys]+0.3}]
 # vss column to the sheet
 rect metal3 [dict get $bus vss] 68.0 -5.0 70.0
 lappend column(vss) 69.0
@@ -354,16 +384,18 @@ foreach net [array names column] {
     rect metal3 [expr {$bx-0.2}] [expr {[tcl::mathfunc::min {*}$ys]-0.2}] [expr {$bx+0.2}] [expr {[tcl::mathfunc::max {*}$ys]+0.2}]
 }
 
-# vgate and vbp east to the compensation capacitor
-set vgate_col [expr {$comp_x + 2.0}]
-set vbp_col [expr {$comp_x - 2.0}]
-track $r3 g:vgate [dict get $r3_g vgate] "" $vgate_col
-via2 $vgate_col [dict get $r3_g vgate]
+# vgate down to the compensation capacitor's top plate, vbp to its bottom plate
+set vgate_col [dict get $east vgate]
 set tab_y [expr {$comp_y2 + 1.8}]
-rect metal3 [expr {$vgate_col-0.2}] [expr {$tab_y-0.2}] [expr {$vgate_col+0.2}] [dict get $r3_g vgate]
+lappend east_ys(vgate) $tab_y
 via3 $vgate_col $tab_y
 set top_m4 [expr {$comp_y + $comp_pitch_y + $comp_half - 0.195}]
 rect metal4 [expr {$vgate_col-0.3}] [expr {$top_m4-1.0}] [expr {$vgate_col+0.3}] [expr {$tab_y+0.2}]
+foreach net [array names east_ys] {
+    set cx [dict get $east $net]
+    rect metal3 [expr {$cx-0.2}] [expr {[tcl::mathfunc::min {*}$east_ys($net)]-0.2}] [expr {$cx+0.2}] [expr {[tcl::mathfunc::max {*}$east_ys($net)]+0.2}]
+}
+set vbp_col [expr {$comp_x - 2.0}]
 track $r4 g:vbp [dict get $r4_g vbp] -7.5 $vbp_col
 via2 $vbp_col [dict get $r4_g vbp]
 rect metal3 [expr {$vbp_col-0.2}] [expr {$comp_y2-0.5}] [expr {$vbp_col+0.2}] [dict get $r4_g vbp]
@@ -371,10 +403,10 @@ rect metal3 [expr {$vbp_col-0.2}] [expr {$comp_y2-0.5}] [expr {$vbp_col+0.2}] [d
 # LABELS
 mark vss metal3 [dict get $bus vss] 69.0
 mark vdd metal3 [dict get $bus vdd] [lindex $column(vdd) 0]
-mark out metal3 [dict get $bus out] $out_y
+mark out metal4 $out_col $out_y
 mark ph1 metal2 -21.5 [dict get $ph_y ph1]
 mark ph2 metal2 -21.5 [dict get $ph_y ph2]
-mark rst metal2 -7.2 [dict get $r1_g rst]
+mark rst metal2 -23.3 [dict get $r0_g rst]
 mark vbn metal2 -7.2 [dict get $r1_g vbn]
 mark vbnc metal2 -7.2 [dict get $r1_g vbnc]
 mark tap200 metal2 -7.2 [dict get $r2_g tap200]

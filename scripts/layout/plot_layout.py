@@ -20,7 +20,7 @@ LAYERS = [
 ]
 
 
-def main(gds, png):
+def main(gds, png, width=900):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -38,9 +38,13 @@ def main(gds, png):
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_fit()
-    view.save_image_with_options(str(png), 900, 880, 0, 0, 0, view.box(), False)
+    box = view.box()
+    height = round(width * box.height() / box.width())
+    view.save_image_with_options(str(png), width, height, 0, 0, 0, box, False)
 
 
 if __name__ == "__main__":
-    main(Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/gds/gain8.gds",
-         Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "doc/img/gain8_layout.png")
+    if len(sys.argv) != 2:
+        sys.exit("usage: plot_layout.py CELL, which reads build/gds/CELL.gds and writes doc/img/CELL_layout.png")
+    cell = sys.argv[1]
+    main(ROOT / "build" / "gds" / f"{cell}.gds", ROOT / "doc" / "img" / f"{cell}_layout.png")
