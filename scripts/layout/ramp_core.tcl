@@ -84,7 +84,7 @@ for {set c 1} {$c <= 7} {incr c} {
     }
 }
 set out_y [expr {5.5*$pitch}]
-set out_col -25.5
+set out_col -5.0
 rect metal4 [expr {$out_col-0.3}] [expr {$out_y-0.5}] [expr {7*$pitch-0.23}] [expr {$out_y+0.5}]
 
 # REFERENCE SWITCHES
@@ -195,10 +195,11 @@ rect metal3 $comp_x1 $comp_y1 $comp_x2 $comp_y2
 # TRANSISTOR ROWS
 # Above the array, from the bottom: the servo's nmos, the input pair, the mirror and copies,
 # the long tail devices, and the two sources with their cascodes. Each net of a row has its
-# own metal2 track. Nets that leave a row meet on metal3 columns west of the array, and vgate
-# and vcas on columns of their own east of the rows, away from x and the servo's inner nodes.
-# out runs on a metal4 column west of everything. In a list of tracks, "-" leaves a slot empty
-# and nets joined by "/" share one, where their spans do not overlap.
+# own metal2 track. The servo's inner nodes carry tens of nA, so every femtofarad on them moves
+# its poles: each crosses between rows on a short metal3 jumper above its devices. x and the
+# supplies meet on metal3 columns west of the array, vcas on a column east of the rows, and out
+# on a metal4 column of its own between the supply columns and the rows. In a list of tracks,
+# "-" leaves a slot empty and nets joined by "/" share one, where their spans do not overlap.
 # The pair and the sources are placed for fingers up to grow_w wide, so that they can grow
 # four times in area.
 set grow_w 8.0
@@ -234,7 +235,7 @@ proc stacked {type flip wmax items lower upper} {
 }
 set bus [dict create]
 set k 0
-foreach net {vss x vdd tail fold_x fold_t mir vbs} {
+foreach net {vss x vdd} {
     dict set bus $net [expr {-8.5 - 1.4*$k}]
     incr k
 }
@@ -329,19 +330,20 @@ lassign [stacked p 0 $grow_w [list \
     [list p $cascode_w $cascode_l src_r vcas x] \
     [list p $source_w $source_l vdd vdd vdd] \
     {ntap vdd} \
-] {x src_r src_m vdd out vdd_ramp} {vgate vdd vcas}] r5 r5_sd r5_g
+] {out vdd x src_r vdd_ramp src_m} {vgate vdd vcas}] r5 r5_sd r5_g
 
-# ramp reset, west of the columns, where out meets no servo net
-set r0_y 66.0
-set r0_sd [dict create out 64.2 vss 63.5]
-set r0_g [dict create rst 67.3]
-set r0 [row -23.0 $r0_y 0 [list \
+# ramp reset, between the array and the rows, beside out's column
+set r0_y 74.5
+set r0_sd [dict create out 73.1 vss 72.4]
+set r0_g [dict create rst 75.8]
+set r0 [row -7.5 $r0_y 0 [list \
     {ptap vss} \
     [list n $reset_w $reset_l out rst vss] \
 ] $r0_sd $r0_g]
 
 # ROW WIRING
-set east [dict create vgate [expr {$comp_x + 2.0}] vcas [expr {$comp_x + 6.0}]]
+set east [dict create vcas [expr {$comp_x + 6.0}]]
+set jump [dict create fold_x 7.0 mir 14.5 tail 20.0 vgate 23.3 fold_t 32.5 vbs 48.5]
 foreach {span sd g} [list $r0 $r0_sd $r0_g $r1 $r1_sd $r1_g $r2 $r2_sd $r2_g $r3 $r3_sd $r3_g $r4 $r4_sd $r4_g $r5 $r5_sd $r5_g] {
     foreach {bands prefix} [list $sd "" $g "g:"] {
         dict for {net y} $bands {
@@ -349,6 +351,11 @@ foreach {span sd g} [list $r0 $r0_sd $r0_g $r1 $r1_sd $r1_g $r2 $r2_sd $r2_g $r3
             if {![dict exists $span $key]} continue
             if {[dict exists $bus $net]} {
                 tobus $span $key $y
+            } elseif {[dict exists $jump $net]} {
+                set jx [dict get $jump $net]
+                track $span $key $y $jx
+                via2 $jx $y
+                lappend jump_ys($net) $y
             } elseif {[dict exists $east $net]} {
                 set cx [dict get $east $net]
                 track $span $key $y "" $cx
@@ -358,9 +365,7 @@ foreach {span sd g} [list $r0 $r0_sd $r0_g $r1 $r1_sd $r1_g $r2 $r2_sd $r2_g $r3
                 track $span $key $y $out_col
                 stack $out_col $y 2 4
                 lappend out_ys $y
-            } elseif {$net eq "rst"} {
-                track $span $key $y -23.5
-            } elseif {$net in {vdd_ramp tap200 vbn vbnc vbpc vbp}} {
+            } elseif {$net in {rst vdd_ramp tap200 vbn vbnc vbpc vbp}} {
                 track $span $key $y -7.5
             } else {
                 track $span $key $y
@@ -384,10 +389,18 @@ foreach net [array names column] {
     rect metal3 [expr {$bx-0.2}] [expr {[tcl::mathfunc::min {*}$ys]-0.2}] [expr {$bx+0.2}] [expr {[tcl::mathfunc::max {*}$ys]+0.2}]
 }
 
+foreach net [array names jump_ys] {
+    set jx [dict get $jump $net]
+    rect metal3 [expr {$jx-0.2}] [expr {[tcl::mathfunc::min {*}$jump_ys($net)]-0.2}] [expr {$jx+0.2}] [expr {[tcl::mathfunc::max {*}$jump_ys($net)]+0.2}]
+}
+
 # vgate down to the compensation capacitor's top plate, vbp to its bottom plate
-set vgate_col [dict get $east vgate]
+set vgate_col [expr {$comp_x + 2.0}]
 set tab_y [expr {$comp_y2 + 1.8}]
-lappend east_ys(vgate) $tab_y
+track $r1 vgate [dict get $r1_sd vgate] "" $vgate_col
+via2 $vgate_col [dict get $r1_sd vgate]
+set east_ys(vgate) [list $tab_y [dict get $r1_sd vgate]]
+dict set east vgate $vgate_col
 via3 $vgate_col $tab_y
 set top_m4 [expr {$comp_y + $comp_pitch_y + $comp_half - 0.195}]
 rect metal4 [expr {$vgate_col-0.3}] [expr {$top_m4-1.0}] [expr {$vgate_col+0.3}] [expr {$tab_y+0.2}]
@@ -406,7 +419,7 @@ mark vdd metal3 [dict get $bus vdd] [lindex $column(vdd) 0]
 mark out metal4 $out_col $out_y
 mark ph1 metal2 -21.5 [dict get $ph_y ph1]
 mark ph2 metal2 -21.5 [dict get $ph_y ph2]
-mark rst metal2 -23.3 [dict get $r0_g rst]
+mark rst metal2 -7.2 [dict get $r0_g rst]
 mark vbn metal2 -7.2 [dict get $r1_g vbn]
 mark vbnc metal2 -7.2 [dict get $r1_g vbnc]
 mark tap200 metal2 -7.2 [dict get $r2_g tap200]
