@@ -63,6 +63,7 @@ $(BUILD)/sweeps/%.log:
 # SIGN-OFF AND TESTS
 signoff: setup rtl layout
 	PATH="$(CURDIR)/.venv/bin:$$PATH" signoff run signoff/gain8.toml
+	PATH="$(CURDIR)/.venv/bin:$$PATH" signoff run signoff/ramp_core.toml
 	PATH="$(CURDIR)/.venv/bin:$$PATH" signoff run signoff/pumrange.toml
 
 test: setup

@@ -46,11 +46,9 @@ proc kind {c r} {
     if {$r == 1 && $c == 4} { return dummy }
     return ramp
 }
-# about a unit's origin the cap spans x -c_left to c_right and y -c_half to c_half
+# about a unit's origin the cap spans x to c_right and y -c_half to c_half, its top metal4 0.195 less
 set c_half [expr {$unit_side/2.0}]
-set c_left [expr {$c_half + 0.73}]
 set c_right [expr {$c_half - 0.73}]
-set m4_left [expr {$c_left - 0.195}]
 set m4_right [expr {$c_right - 0.195}]
 set m4_half [expr {$c_half - 0.195}]
 for {set c 0} {$c < 9} {incr c} {
@@ -97,7 +95,7 @@ set island_y [expr {$c_half + 1.35 + 0.25}]
 set x_y [expr {$c_half - 0.56}]
 set sw_tracks [dict create a $island_y b $island_y vss [expr {$c_half + 0.29}] x $x_y]
 set sw_gates [dict create ph1 [expr {$switch_y+1.15}] ph2 [expr {$switch_y+1.85}]]
-set a_x0 31.14
+set a_x0 31.14 ;# puts the stub of a under the east half of its unit
 set sw_a [row $a_x0 $switch_y 0 [list \
     {ptap vss} \
     [list n $switch_w $switch_l x ph1 a] \
@@ -204,7 +202,7 @@ rect metal3 $comp_x1 $comp_y1 $comp_x2 $comp_y2
 # four times in area.
 set grow_w 8.0
 set pitch_track 0.7
-set cursor 82.7
+set cursor [expr {max(82.7, $comp_y2 + 4.0)}]
 proc band {nets} {
     global cursor pitch_track
     set d [dict create]
@@ -315,19 +313,24 @@ lassign [stacked p 1 $tail_w [list \
     {ntap vdd} \
 ] {vbp} {vbs ts1/sb1 ts2/sb2 tail vdd}] r4 r4_sd r4_g
 
-# reference and ramp sources with their cascodes, interdigitated about the centre
+# reference and ramp sources with their cascodes, interdigitated about the centre, with a tap
+# beside every source so that four-times-longer fingers still meet LU.3
 lassign [stacked p 0 $grow_w [list \
     {ntap vdd} \
     [list p $source_w $source_l vdd vdd vdd] \
+    {ntap vdd} \
     [list p $cascode_w $cascode_l x vcas src_r] \
     [list p $source_w $source_l src_r vgate vdd] \
+    {ntap vdd} \
     [list p $source_w $source_l vdd_ramp vgate src_m] \
     [list p $cascode_w $cascode_l src_m vcas out] \
     {ntap vdd} \
     [list p $cascode_w $cascode_l out vcas src_m] \
     [list p $source_w $source_l src_m vgate vdd_ramp] \
+    {ntap vdd} \
     [list p $source_w $source_l vdd vgate src_r] \
     [list p $cascode_w $cascode_l src_r vcas x] \
+    {ntap vdd} \
     [list p $source_w $source_l vdd vdd vdd] \
     {ntap vdd} \
 ] {out vdd x src_r vdd_ramp src_m} {vgate vdd vcas}] r5 r5_sd r5_g

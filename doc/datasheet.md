@@ -225,11 +225,15 @@ The stock OpenROAD flow places and routes the control on sky130_fd_sc_hd at 8 MH
 
 ![Gain-8 stage, drawn](img/gain8_layout.png)
 
-The gain-8 stage (OTA, capacitor array and switches) is one cell of 97.4 x 107.8 um (10 496 um2), drawn by `scripts/layout/gain8.tcl` with the kit's device generators. The array is a 5 x 5 common-centroid grid of 100 fF MIM units with the feedback unit in the centre, the eight sampling units around it and sixteen dummies on vss, with a grounded metal3 mesh between units. The OTA's input pair and mirror are common centroid with end dummies. The `fb` and summing-node wires are shielded, and their coupling to any switched net is 0.164 fF against 0.3 fF (coupling bench of the gain8 configuration). DRC in the kit's KLayout deck and in Magic's full rules is clean, and LVS matches. Every other block is simulated as a schematic with estimated wire loads.
+The gain-8 stage (OTA, capacitor array and switches) is one cell of 97.4 x 107.8 um (10 496 um2), drawn by `scripts/layout/gain8.tcl` with the kit's device generators. The array is a 5 x 5 common-centroid grid of 100 fF MIM units with the feedback unit in the centre, the eight sampling units around it and sixteen dummies on vss, with a grounded metal3 mesh between units. The OTA's input pair and mirror are common centroid with end dummies. The `fb` and summing-node wires are shielded, and their coupling to any switched net is 0.164 fF against 0.3 fF (coupling bench of the gain8 configuration). DRC in the kit's KLayout deck and in Magic's full rules is clean, and LVS matches.
+
+![Ramp core, drawn](img/ramp_core_layout.png)
+
+The ramp reference and the ramp are one cell, ramp_core, of 164.9 x 154.7 um (25 512 um2), drawn by `scripts/layout/ramp_core.tcl`. The two reference units and the 32 ramp units are the same 100 fF unit in one grid with dummies around it, so the step rests on a ratio of like units, and the reference and ramp sources are interdigitated in one row with their cascodes. Each switched plate of the reference has 0.311 fF to all other nets and none to the other plate (coupling bench of the ramp_core configuration, limits 1 fF and 0.2 fF). DRC in both decks is clean, and LVS matches. The rows of this datasheet predate the drawn ramp core, so its ramp_reference rows are from the schematic. Every other block is simulated as a schematic with estimated wire loads.
 
 ## Not met or not built
 
 - The ramp comparator's trip point under mismatch (rows ramp_comparator_offset_50mv_mismatch, ramp_comparator_offset_500mv_mismatch and ramp_comparator_offset_1000mv_mismatch) misses the 5 mV limit after three recorded attempts. Over 20 samples at tt it spreads from -13.1 to 9.8 mV at 0.05 V (7 samples outside) and from -13.1 to 4.7 mV at 0.5 V and 1.0 V (3 outside), about 5.1 to 5.7 mV rms. The input pairs and the weak-inversion NMOS mirrors of the preamplifier contribute about equally. A folded cascode with 48 um2 regular-vt pairs held every sample within 3.4 mV, but its 0.2 pF on the ramp input cut the ramp step by 6 % and moved converter codes by 4 LSB, so it was not kept. The offset of a sample hardly changes with the level (-13.07 to -13.10 mV in the worst sample), so it shifts that part's codes by about one count at either gain and leaves its DNL as it is.
 - The noise at gain 8 is within its row but above the budget, as described under Noise.
-- Only the gain-8 stage is drawn. The other blocks are simulated as schematics with estimated wire loads.
+- Only the gain-8 stage and the ramp core are drawn. The other blocks are simulated as schematics with estimated wire loads.
 - The routed control logic is not checked for LVS, because the flow's own LVS step fails as installed.

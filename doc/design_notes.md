@@ -75,6 +75,46 @@ The stage is drawn by `scripts/layout/gain8.tcl` (`make layout`) as one cell of 
 - With about 3.6 pF of compensation, returned to `vbp` so that `vgate` starts near the mirrored bias, the start-up is 10.5 us at ss, 1.62 V, 100 C and the overshoot 8.94% at ff, 1.98 V, 0 C (ramp_reference bench, `--corner ss_cold --at temp=100` and `--corner ff_hot --at temp=0`). Returned to vdd, `vgate` starts with the source and its copies off, and the start-up took 31 to 40 us.
 - The capacitor puts the ramp's reset edges onto `vbp`, which biases the OTA, the comparator preamplifier and every PMOS source. The ripple on `vbp` over a settled frame is 0.13 mV at tt, 0.18 mV at ss_cold and 0.07 mV at ff_hot (ramp_reference bench, row vbp_ripple at 0.3 mV, which moves a PMOS source by 1% at most). Over one clock it is about 0.02 mV, and the spread of the per-clock ramp current is under 0.2%, so the capacitor stays on `vbp`.
 
+## Ramp core layout
+
+The ramp reference and the ramp are drawn as one cell, ramp_core, by `scripts/layout/ramp_core.tcl` (`make layout`), so that their capacitor units and their sources can be matched. `spice/ramp_core.spice` joins one ramp_reference and one ramp, and both stay one block a file. The cell is 164.9 x 154.7 um (25 512 um2). The drawing helpers that it shares with the gain-8 script are in `scripts/layout/draw.tcl`, and every device size is set in a table at the top of the script.
+
+- The array is a 9 x 7 grid of 100 fF units at an 11 um pitch: the 32 ramp units, the reference units `a` and `b` at (3,1) and (5,1) with a dummy between them, and 29 dummies around them. Every bottom plate is on vss, so one metal3 sheet joins them and shields the wiring below.
+- The four switches of `a` and `b` sit under the gap below their units, mirrored about the middle column. Each plate reaches its two drains straight down through a metal4 tab, a via stack on a metal3 island in a hole of the sheet and a 0.9 um metal2 stub.
+- The 2 pF reservoir and the 3.6 pF compensation capacitor are each four equal units (15.735 and 21.15 um a side), because the kit's generator stops at 30 um. LVS merges parallel MIM units by area. The reservoir's side snaps to 15.74 um on the 5 nm grid, 0.06% above the schematic's area.
+- The input pair is common centroid (ABBA) with a dummy at each end. The reference and ramp sources and their cascodes are interdigitated in one row as cascode, source, source, cascode of the reference, ramp, ramp and reference, mirrored about a middle tap, with a dummy at each end. The rows of the pair and the sources are placed for fingers up to 8 um wide, and the rows have room to the east, so that both can grow four times in area.
+- The servo runs at tens of nA, so its inner nodes (`fold_x`, `fold_t`, `mir`, `tail`, `vbs`) and `vgate` cross between rows on short metal3 jumpers above their devices instead of going to the supply columns. `vcas` has a column of its own east of the rows, and `out` a metal4 column of its own beside the rows, with the reset switch next to it.
+
+The drawn cell replaces the estimated wire loads of both blocks: `cw_x`, `cw_vgate` and `cw_vcas` in `spice/ramp_reference.spice`, `cw_out` and `cw_src` in `spice/ramp.spice`, and `cw_vgate` in `spice/pumrange.spice`, whose `vgate` is now inside the cell. The ramp's source has its own supply port (`vdd_ramp`) while its n-well stays on `vdd`, so that the ramp_reference bench still meters the ramp current apart from the reference.
+
+| Port | Use |
+|---|---|
+| tap200 | 0.2 V tap, the servo's reference |
+| ph1, ph1_b, ph2, ph2_b | non-overlapping clock phases; the switches use ph1 and ph2 only |
+| rst | ramp reset, high to discharge `out` |
+| out | the ramp |
+| vbn, vbp, vbnc, vbpc | bias lines |
+| vdd_ramp | source terminal of the ramp's current source |
+| vdd, vss | supplies |
+
+`signoff run signoff/ramp_core.toml` ends SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, LVS matched, and the coupling rows met. Each switched plate has 0.311 fF to all other nets together (row switched_plate_coupling, at most 1 fF), and there is no extracted capacitance between `a` and `b` (row switched_plates_between, at most 0.2 fF). The ramp_reference bench on the extracted cell gives the following (`signoff sim signoff/pumrange.toml ramp_reference --corner tt` and `--corner ss_cold`, and the same with `--schematic` for comparison; bias and divider are schematics in both).
+
+| Figure | tt, extracted | tt, schematic | ss_cold, extracted | ss_cold, schematic |
+|---|---|---|---|---|
+| step_mv | 12.686 | 12.783 | 12.691 | 12.779 |
+| startup_us | 11.75 | 15.25 | 13.5 | 13.625 |
+| overshoot_pct | 0.141 | 2.91 | 2.75 | 1.18 |
+| vbp_ripple_mv | 0.201 | 0.140 | 0.240 | 0.192 |
+
+- Magic gives each unit's top plate a fringe onto its own bottom plate beside the MIM device. A lone unit on the sheet had 5.9 fF, and the `a` plate in the array with nothing attached had 6.60 fF to all nets, against 6.92 fF with its switches wired (exploratory extractions, not kept). The wiring therefore adds about 0.3 fF. The coupling rows leave each plate's capacitance to vss apart and print it (6.61 fF), because each ramp unit carries the same fringe.
+- The extracted step is 0.8% below the schematic's at tt. The ramp carries about 7.7 fF of extracted capacitance a unit (246 fF on `out`), against 6.9 fF on each reference plate, so the ramp's capacitance grows by slightly more than the reference's charge. The model takes the measured ramp, so this moves no code.
+- The first draw had p-diffusion in the input pair's row more than 15 um from an n-tap (LU.3). A tap now sits between the two inner fingers, which keeps the row symmetric.
+- The first route of each plate ran 2.4 um of metal2 to an island beside its switches, with `x` on a track under the island. The plate then had 0.37 fF to other nets and 6.84 fF to vss. With the island over the shared drain and `x` under row 0 of the array it has 0.31 fF and 6.61 fF.
+- On the first extracted run at tt the start-up was 26.6 us and the vbp ripple 0.79 mV, against 15.25 us and 0.14 mV on the schematic. `out` had 7.7 fF to `x`, from adjacent supply columns and tracks in the source row, so each reset edge kicked `x` by about 3.7 mV and the servo took several microseconds to recover. With `out` on a column of its own and its reset switch beside it, `out` has 0.24 fF to `x`.
+- The vbp ripple was then 0.29 mV at tt, of which 0.125 mV came back every clock (0.02 mV on the schematic). `x` had 7.2 fF to `vgate` on adjacent columns. Through the 3.6 pF compensation capacitor, `vgate` and `vbp` move together and have only a few hundred fF to ground, so the 9 mV sawtooth on `x` reached `vbp`. `vgate` and `vcas` left the supply columns and the tracks of the servo were separated by supply tracks, which brought `x` to `vgate` to about 1.5 fF and the ripple to 0.18 mV at tt.
+- At ss, 1.62 V, 100 C the overshoot then read 14.4% against 0.61% on the schematic. The bench takes it from the clock after a reset edge, and `out` had 3.4 fF to `vdd_ramp` on the next track, so part of each reset edge was drawn from the metered supply and spilled into that clock. With `out` between vdd tracks it reads 1.3%.
+- That change raised the vbp ripple at ss_cold from 0.24 to 0.28 mV, through 0.17 fF from `out` to `vgate` and 0.32 fF from `out` to `vcas`. Taking both out of the extracted netlist gave 0.13 mV (exploratory run, not kept). `out` now runs on the lowest track of the source row and on a metal4 column beside the rows, with 0.07 fF to `vgate`, and the ripple is 0.24 mV at ss_cold. The 0.30 fF from `out` to `vcas` is in the ramp's cascode fingers themselves.
+
 ## Ramp comparator
 
 - The comparator had a 2 to 3 mV systematic trip offset that favoured its last decision, because a NAND latch loaded the StrongARM outputs with a state-dependent capacitance. Inverters now isolate the StrongARM from a NOR latch.
