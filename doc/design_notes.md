@@ -101,9 +101,9 @@ The drawn cell replaces the estimated wire loads of both blocks: `cw_x`, `cw_vga
 
 | Figure | tt, extracted | tt, schematic | ss_cold, extracted | ss_cold, schematic |
 |---|---|---|---|---|
-| step_mv | 12.686 | 12.783 | 12.691 | 12.779 |
+| step_mv | 12.685 | 12.783 | 12.690 | 12.779 |
 | startup_us | 11.75 | 15.25 | 13.5 | 13.625 |
-| overshoot_pct | 0.141 | 2.91 | 2.75 | 1.18 |
+| overshoot_pct | 0.143 | 2.91 | 2.79 | 1.18 |
 | vbp_ripple_mv | 0.201 | 0.140 | 0.240 | 0.192 |
 
 - Magic gives each unit's top plate a fringe onto its own bottom plate beside the MIM device. A lone unit on the sheet had 5.9 fF, and the `a` plate in the array with nothing attached had 6.60 fF to all nets, against 6.92 fF with its switches wired (exploratory extractions, not kept). The wiring therefore adds about 0.3 fF. The coupling rows leave each plate's capacitance to vss apart and print it (6.61 fF), because each ramp unit carries the same fringe.
