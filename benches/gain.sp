@@ -2,6 +2,8 @@ gain-8 stage closed-loop gain over two frames
 
 .include spice/gain8.spice
 .include spice/drivers.spice
+.include spice/mux.spice
+.include spice/ramp_comparator.spice
 
 .param tclk=125n tframe={160*tclk}
 
@@ -36,7 +38,31 @@ rin vin_source vin 1k
 * STAGE
 * out and fb are joined as in the converter
 xdut vin tap200 out out rst rst_b smp smp_b amp amp_b vbn vbp vbnc vbpc vdd 0 gain8
-cload out 0 60f
+cw_amp out 0 4f
+
+* NEXT STAGES
+* mux on the amp side, and the ramp comparator in precharge with the ramp at its reset level,
+* as they are at edge 50 when the output is read
+vsh sh_source 0 0
+rsh sh_source sh_in 100
+xdrive_sh sh_in sh sh_b vdd 0 switch_driver
+vsa sa_source 0 {vdd}
+rsa sa_source sa_in 100
+xdrive_sa sa_in sa sa_b vdd 0 switch_driver
+vheld held_source 0 0.2
+rheld held_source held 1k
+xmux held out sig sh sh_b sa sa_b vdd 0 mux
+cw_sig sig 0 3f
+veval eval_source 0 0
+reval eval_source eval 100
+vramp ramp_source 0 0
+rramp ramp_source ramp 1k
+xcompare sig ramp eval cdec vbn vbp vdd 0 ramp_comparator
+ccdec cdec 0 5f
+
+* The reset switch's charge is integrated to within 1.5 mV of output at the default reltol, and
+* differently in each frame, which moved the two-frame gain by 0.02. 1e-6 costs no run time here.
+.option reltol=1e-6
 
 .control
 set num_threads=1
