@@ -83,6 +83,44 @@ class Timing:
         return self.frame_edge(frame, OUTPUT_EDGE) + 0.6 * CLOCK_PERIOD
 
 
+@dataclass
+class Schedule:
+    """Frames of one run in groups, each group after its own release of rst_n.
+
+    A later group starts exactly where the next frame would have, so the gain-8 stage gets its usual
+    reset time between frames, and rst_n is low from just after the last output edge until then. The
+    ramp reference is clocked from clk and not by the control, so it runs on through the reset.
+    """
+
+    frames: list  # frames in each group
+    settle: float = REFERENCE_SETTLE
+
+    def __post_init__(self):
+        if not self.frames or any(count < 1 for count in self.frames):
+            raise SimulationError(f"a schedule needs groups of at least one frame, got {self.frames}")
+
+    def timings(self):
+        first = Timing.settled(self.settle).release_index
+        releases = [first]
+        for count in self.frames[:-1]:
+            releases.append(releases[-1] + count * FRAME_CLOCKS)
+        return [Timing(release) for release in releases]
+
+    def conversions(self):
+        """(timing, frame) of every conversion, in order."""
+        return [(timing, frame) for timing, count in zip(self.timings(), self.frames) for frame in range(count)]
+
+    def resets(self):
+        """(fall, rise) times of rst_n between groups."""
+        timings = self.timings()
+        return [(before.frame_edge(count - 1, OUTPUT_EDGE + 2), after.release_time())
+                for before, after, count in zip(timings, timings[1:], self.frames)]
+
+    def stop(self):
+        timing, frame = self.conversions()[-1]
+        return timing.output_time(frame) + 20e-9
+
+
 def compile_control(folder, source=ROOT / "rtl" / "pumrange_control.sv"):
     """Compile the control RTL; d_cosim takes the compiled file's name with no extension."""
     target = Path(folder) / "pumrange_control"
@@ -93,44 +131,81 @@ def compile_control(folder, source=ROOT / "rtl" / "pumrange_control.sv"):
     return target
 
 
-def input_pwl(levels, timing):
-    """vin: one level a frame, each changed in the idle phase before its frame's track."""
+def input_pwl(levels, schedule):
+    """vin: one level a conversion, each changed in the idle phase before its frame's track."""
+    conversions = schedule.conversions()
+    if len(conversions) != len(levels):
+        raise SimulationError(f"{len(levels)} input levels for {len(conversions)} conversions")
     points = [(0.0, levels[0])]
-    for frame, level in enumerate(levels[1:], start=1):
+    for index in range(1, len(levels)):
+        timing, frame = conversions[index]
         change = timing.frame_edge(frame, 0) - 2e-6
-        points += [(change, levels[frame - 1]), (change + 10e-9, level)]
+        points += [(change, levels[index - 1]), (change + 10e-9, levels[index])]
     return " ".join(f"{t:.10g} {v:.10g}" for t, v in points)
 
 
+def reset_pwl(corner, schedule):
+    release = schedule.timings()[0].release_time()
+    points = [(0.0, 0.0), (release, 0.0), (release + 1e-9, corner.vdd)]
+    for fall, rise in schedule.resets():
+        points += [(fall, corner.vdd), (fall + 1e-9, 0.0), (rise, 0.0), (rise + 1e-9, corner.vdd)]
+    return " ".join(f"{t:.10g} {v:.6g}" for t, v in points)
+
+
 # DECK SECTIONS
-def pins(corner, levels, timing):
-    stop_low = timing.release_time()
+def pins(corner, levels, schedule):
     return f"""* SUPPLIES AND PINS
 vsupply vdd 0 pwl(0 0 1u {corner.vdd})
 vreference vref_source 0 pwl(0 0 1u {corner.vref})
 rreference vref_source vref 100
 vbias_supply bias_supply 0 pwl(0 0 1u {corner.vdd})
 ibias_pin bias_supply ibias {corner.ibias}
-vinput vin_source 0 pwl({input_pwl(levels, timing)})
+vinput vin_source 0 pwl({input_pwl(levels, schedule)})
 rinput vin_source vin 1k
 vclock clk_source 0 pulse(0 {corner.vdd} {FIRST_CLOCK} 1n 1n {CLOCK_PERIOD / 2 - 1e-9:.6g} {CLOCK_PERIOD:.6g})
 rclock clk_source clk 100
-vreset rst_source 0 pwl(0 0 {stop_low:.10g} 0 {stop_low + 1e-9:.10g} {corner.vdd})
+vreset rst_source 0 pwl({reset_pwl(corner, schedule)})
 rreset rst_source rst_n 100
 """
 
 
-def logic(corner, mode, vvp):
-    mode_high, mode_low = MODE_PINS[mode]
+def control_path(folder, vvp):
+    """The compiled control as d_cosim must name it, relative to the run folder.
+
+    ngspice lowercases the netlist, so an absolute path under a folder named with capitals would
+    point at a file that does not exist.
+    """
+    name = os.path.relpath(vvp, folder)
+    if name != name.lower() or any(character in name for character in '" '):
+        raise SimulationError(f"the compiled control's path {name!r} from the run folder must be plain lower case")
+    return name
+
+
+def mode_source(corner, name, bit, modes, schedule):
+    levels = [MODE_PINS[mode][bit] * corner.vdd for mode in modes]
+    if len(set(levels)) == 1:
+        return f"v{name} {name} 0 {levels[0]}\n"
+    # each group's mode is set while rst_n is low before it
+    points = [(0.0, levels[0])]
+    for (fall, rise), before, after in zip(schedule.resets(), levels, levels[1:]):
+        middle = (fall + rise) / 2
+        points += [(middle, before), (middle + 1e-9, after)]
+    return f"v{name} {name} 0 pwl({' '.join(f'{t:.10g} {v:.6g}' for t, v in points)})\n"
+
+
+def logic(corner, mode, vvp, schedule=None):
+    """The control co-simulated in Icarus; `mode` is one mode, or a list with one mode a group of the schedule."""
+    modes = [mode] if isinstance(mode, str) else list(mode)
+    groups = 1 if schedule is None else len(schedule.frames)
+    if len(modes) not in (1, groups):
+        raise SimulationError(f"{len(modes)} modes for {groups} groups")
     outputs = "trk bps rst8 amp8 selamp rramp rwin cwin range code5 code4 code3 code2 code1 code0 done"
     digital = " ".join(name + "_d" for name in outputs.split())
     return f"""* CONTROL LOGIC
-vmode1 mode1 0 {mode_high * corner.vdd}
-vmode0 mode0 0 {mode_low * corner.vdd}
-abridge_in [clk rst_n mode1 mode0 rdec cdec] [clk_d rst_n_d mode1_d mode0_d rdec_d cdec_d] to_logic
+{mode_source(corner, "mode1", 0, modes, schedule)}{mode_source(corner, "mode0", 1, modes, schedule)}abridge_in [clk rst_n mode1 mode0 rdec cdec] [clk_d rst_n_d mode1_d mode0_d rdec_d cdec_d] to_logic
 .model to_logic adc_bridge(in_low={corner.vdd / 2} in_high={corner.vdd / 2} rise_delay=100p fall_delay=100p)
 acontrol [clk_d rst_n_d mode1_d mode0_d rdec_d cdec_d] [{digital}] control
-.model control d_cosim simulation="ivlng" sim_args=["{vvp}"]
+.model control d_cosim simulation="ivlng" sim_args=["{control_path(corner.folder, vvp)}"]
 abridge_out [{digital}] [{outputs}] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={corner.vdd} t_rise=300p t_fall=300p)
 """
@@ -301,16 +376,20 @@ def metered_top(source=ROOT / "spice" / "pumrange.spice"):
     raise SimulationError(f"{source} holds no whole pumrange subcircuit")
 
 
-def converter_job(corner, levels, mode, name, vvp, probes=(), stop=None, top="pumrange", extra=""):
-    timing = Timing.settled()
-    body = (pins(corner, levels, timing) + extra
+def converter_job(corner, levels, mode, name, vvp, probes=(), stop=None, top="pumrange", extra="", schedule=None):
+    """One converter run. Without a schedule the levels are consecutive frames after one reset."""
+    schedule = schedule or Schedule([len(levels)])
+    body = (pins(corner, levels, schedule) + extra
             + f"\n* CONVERTER\nxdut vin vref ibias clk trk bps rst8 amp8 selamp rramp rwin cwin rdec cdec vdd 0 {top}\n\n"
-            + logic(corner, mode, vvp))
-    stop = stop or timing.output_time(len(levels) - 1) + 20e-9
+            + logic(corner, mode, vvp, schedule))
+    stop = stop or schedule.stop()
     probes = list(probes) + CONVERTER_PROBES
     return (corner.folder, name, deck(corner, "pumrange converter", body, stop, probes, f"{name}.data"))
 
 
-def converter_results(corner, waves, levels):
-    timing = Timing.settled()
-    return [frame_result(waves, timing, frame, corner.vdd) for frame in range(len(levels))]
+def converter_results(corner, waves, levels, schedule=None):
+    schedule = schedule or Schedule([len(levels)])
+    conversions = schedule.conversions()
+    if len(conversions) != len(levels):
+        raise SimulationError(f"{len(levels)} input levels for {len(conversions)} conversions")
+    return [frame_result(waves, timing, frame, corner.vdd) for timing, frame in conversions]

@@ -2,10 +2,9 @@
 
 import sys
 
-from benches.convert import PARALLEL_RUNS, block_figures
-from benches.converter import (SimulationError, Corner, compile_control, converter_job, converter_results,
-                               run_parallel)
-from model.pumrange_model import code_error, convert_sequence
+from benches.blocks import STAGE_INPUTS, gather
+from benches.converter import SimulationError, Corner, compile_control, converter_job, converter_results
+from model.pumrange_model import assemble, code_error, convert_sequence
 
 CASES = {
     "low_2mv": [0.002],  # bottom of gain 8
@@ -19,10 +18,10 @@ CASES = {
 def main():
     corner = Corner.from_environment()
     vvp = compile_control(corner.folder)
-    figures = block_figures(corner, vvp)
-
     jobs = [converter_job(corner, levels, "auto", f"edge_{name}", vvp) for name, levels in CASES.items()]
-    waves = run_parallel(jobs, PARALLEL_RUNS)
+    runs = gather(corner, vvp, extra=jobs)
+    figures = assemble(runs.readings, STAGE_INPUTS).figures
+    waves = runs.extra
 
     measured, predicted = [], []
     for (name, levels), run in zip(CASES.items(), waves):
@@ -43,6 +42,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, ValueError) as error:
+    except (SimulationError, ValueError, OSError) as error:
         print(f"edges: {error}", file=sys.stderr)
         sys.exit(1)

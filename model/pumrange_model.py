@@ -353,3 +353,113 @@ def linearity(histogram, samples_per_lsb):
         inl.append(running)
     return {"dnl": max(abs(value) for value in dnl), "inl": max(abs(value) for value in inl),
             "gain_error_pct": 100 * (samples_per_lsb / mean - 1), "dnl_codes": dnl, "inl_transitions": inl}
+
+
+# ASSEMBLY
+@dataclass
+class Readings:
+    """What the block runs of one corner measured, before any of it is put into the model."""
+
+    sampling: float  # Cs from the extracted array and the MIM units (F)
+    feedback: float  # Cf (F)
+    parasitic: float  # Cp (F)
+    tap: float  # 0.2 V tap in reset (V)
+    ota_offset: float  # stage output minus tap in reset (V)
+    ota_gain: dict  # stage output (V) -> open-loop gain (V/V)
+    reset_step: float  # output step when the reset opens, input still on the array (V)
+    ramp: list  # ramp at each evaluation (V)
+    held_offset: dict  # input (V) -> held minus input (V)
+    trip_offset_held: dict  # comparator input (V) -> ramp minus input at the trip, behind held (V)
+    trip_offset_amp: dict  # the same behind amp (V)
+    threshold_tap: float  # held tap when the range comparator flips (V)
+    threshold_held: float  # held when it flips (V)
+    stage_points: list  # (vin, amp) of the gain-8 trip runs, transistors (V)
+    gain_bench: dict = None  # gain, vin_low, vin_high of the gain bench's deck
+    noise: dict = None  # run -> (output rms (V), low-frequency gain to that output)
+
+
+@dataclass
+class Terms:
+    figures: BlockFigures
+    stage: Stage
+    stage_inputs: tuple  # inputs over which the model's stage gain is taken (V)
+    model_gain: float
+    model_pedestal: float  # tap + OTA offset + reset step (V)
+    transistor_gain: float
+    transistor_pedestal: float
+    range_offset: float  # range comparator, held minus tap at the flip (V)
+    agreement_pct: float = None  # model stage gain against the gain bench's
+    noise_gain8: float = None  # input-referred rms (V)
+    noise_gain1: float = None
+    preamplifier_noise: float = None  # referred to the comparator input (V)
+
+    @property
+    def pedestal_error_lsb(self):
+        """Model minus transistor pedestal, in counts of the ramp at the stage output."""
+        return (self.model_pedestal - self.transistor_pedestal) / LSB_GAIN1
+
+    @property
+    def noise_gain8_lsb(self):
+        return self.noise_gain8 / LSB_GAIN8
+
+    @property
+    def noise_gain1_lsb(self):
+        return self.noise_gain1 / LSB_GAIN1
+
+
+def model_stage(sampling, feedback, parasitic, ota_gain, tap, ota_offset, reset_step=0.0):
+    stage = Stage(sampling, feedback, parasitic, dict(ota_gain), pedestal(tap, ota_offset, 0.0), reset_step)
+    stage.check()
+    return stage
+
+
+def stage_slope(stage, inputs):
+    """Slope and intercept of the model stage's output over the given inputs."""
+    return line_fit([(vin, stage.output(vin)) for vin in inputs])
+
+
+def assemble(readings, stage_inputs):
+    """Model terms of one corner from its readings; no term is fitted to a transistor figure.
+
+    The stage gain comes from the capacitors and the OTA's open-loop gain, over the gain bench's own
+    inputs when its deck was run, and the pedestal from the tap, the OTA offset and the reset step.
+    The transistor stage points are only compared with.
+    """
+    finite(readings.tap, readings.ota_offset, readings.reset_step, readings.threshold_tap,
+           readings.threshold_held)
+    stage = model_stage(readings.sampling, readings.feedback, readings.parasitic, readings.ota_gain,
+                        readings.tap, readings.ota_offset, readings.reset_step)
+    bench = readings.gain_bench
+    if bench is not None:
+        finite(bench["gain"], bench["vin_low"], bench["vin_high"])
+        stage_inputs = (bench["vin_low"], bench["vin_high"])
+    model_gain, _ = stage_slope(stage, stage_inputs)
+    model_pedestal = pedestal(readings.tap, readings.ota_offset, readings.reset_step)
+    transistor_gain, transistor_pedestal = line_fit(readings.stage_points)
+
+    range_offset = readings.threshold_held - readings.threshold_tap
+    figures = BlockFigures(ramp_at_decision=list(readings.ramp), stage_gain=model_gain, pedestal=model_pedestal,
+                           held_offset=dict(readings.held_offset),
+                           threshold=range_threshold(readings.threshold_tap, range_offset),
+                           trip_offset_held=dict(readings.trip_offset_held),
+                           trip_offset_amp=dict(readings.trip_offset_amp), stage=stage)
+    figures.check()
+    terms = Terms(figures, stage, tuple(stage_inputs), model_gain, model_pedestal, transistor_gain,
+                  transistor_pedestal, range_offset)
+
+    if bench is not None:
+        terms.agreement_pct = 100 * abs(model_gain / bench["gain"] - 1)
+    if readings.noise is not None:
+        missing = {"hold", "reset", "amplify", "preamplifier"} - set(readings.noise)
+        if missing:
+            raise ValueError("no noise run for " + ", ".join(sorted(missing)))
+        for rms, gain in readings.noise.values():
+            finite(rms, gain)
+            if rms < 0 or gain <= 0:
+                raise ValueError("a noise run needs a positive gain and a noise of at least 0")
+        output, gain = readings.noise["preamplifier"]
+        terms.preamplifier_noise = output / gain
+        terms.noise_gain8 = noise_gain8(readings.noise["reset"][0], readings.noise["amplify"][0],
+                                        terms.preamplifier_noise, model_gain)
+        terms.noise_gain1 = noise_gain1(readings.noise["hold"][0], terms.preamplifier_noise)
+    return terms

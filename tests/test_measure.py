@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from benches.convert import line_fit, trip_offset, evaluations
+from benches.blocks import trip_offset, evaluations
+from model.pumrange_model import line_fit
 from benches.converter import (CLOCK_PERIOD, RAMP_COUNTS, RAMP_EDGE, SimulationError, Timing, decode_levels,
                                logic_level, read_waveforms, rising_crossings, value_at)
 from benches.power import average
@@ -189,3 +190,92 @@ def test_run_without_the_start_up_note_fails(tmp_path, monkeypatch):
         converter.run_ngspice(tmp_path, "deck", "title\n.end\n")
     monkeypatch.setattr(converter.subprocess, "run", fake(f"Note: {converter.STARTUP_READ}\nv = 1\n"))
     assert converter.run_ngspice(tmp_path, "deck", "title\n.end\n").endswith("v = 1\n")
+
+
+# CONVERTER SCHEDULE
+def test_later_groups_start_where_the_next_frame_would():
+    from benches.converter import FRAME_CLOCKS, OUTPUT_EDGE, Schedule
+
+    schedule = Schedule([1, 2, 1])
+    first, second, third = schedule.timings()
+    assert math.isclose(second.frame_edge(0, 0), first.frame_edge(1, 0))
+    assert math.isclose(third.frame_edge(0, 0), second.frame_edge(2, 0))
+    assert second.release_index - first.release_index == FRAME_CLOCKS
+    conversions = schedule.conversions()
+    assert [frame for _, frame in conversions] == [0, 0, 1, 0]
+    for (fall, rise), before, after, frames in zip(schedule.resets(), [first, second], [second, third], [1, 2]):
+        assert before.output_time(frames - 1) < fall < rise < after.frame_edge(0, 0)
+        assert fall > before.frame_edge(frames - 1, OUTPUT_EDGE)
+    assert math.isclose(schedule.stop(), third.output_time(0) + 20e-9)
+
+
+def test_input_changes_before_each_conversion():
+    from benches.converter import Schedule, input_pwl
+
+    schedule = Schedule([1, 1])
+    words = [float(word) for word in input_pwl([0.06, 0.5], schedule).split()]
+    points = list(zip(words[::2], words[1::2]))
+    assert points[0] == (0.0, 0.06) and points[-1][1] == 0.5
+    change = schedule.timings()[1].frame_edge(0, 0) - 2e-6
+    assert math.isclose(points[1][0], change) and points[1][1] == 0.06
+    with pytest.raises(SimulationError):
+        input_pwl([0.06], schedule)
+    with pytest.raises(SimulationError):
+        Schedule([])
+    with pytest.raises(SimulationError):
+        Schedule([1, 0])
+
+
+def test_reset_pulses_and_modes_between_groups():
+    from benches.converter import Corner, Schedule, mode_source, reset_pwl
+
+    corner = Corner("tt", VDD, 1.2, 1e-6, None, None, None)
+    schedule = Schedule([1, 1, 2])
+    words = [float(word) for word in reset_pwl(corner, schedule).split()]
+    levels = words[1::2]
+    assert levels.count(0.0) == 2 + 2 * 2 and levels[-1] == VDD
+    text = mode_source(corner, "mode1", 0, ["auto", "auto", "gain8"], schedule)
+    words = [float(word) for word in text[text.index("(") + 1:text.index(")")].split()]
+    times, values = words[::2], words[1::2]
+    fall, rise = schedule.resets()[1]
+    assert values[0] == 0 and values[-1] == VDD
+    assert all(fall < time < rise for time, value in zip(times, values) if time > 0 and value == VDD)
+    assert mode_source(corner, "mode0", 1, ["gain8"], None) == "vmode0 mode0 0 0.0\n"
+
+
+# CO-SIMULATION PATH
+def test_control_path_is_relative_and_lower_case(tmp_path):
+    from benches.converter import control_path
+
+    assert control_path(tmp_path / "Run", tmp_path / "Run" / "pumrange_control") == "pumrange_control"
+    with pytest.raises(SimulationError):
+        control_path(tmp_path / "run", tmp_path / "Other" / "pumrange_control")
+
+
+def test_cosimulation_runs_under_a_folder_named_with_capitals(tmp_path):
+    from benches.converter import Corner, compile_control, logic, run_deck
+
+    folder = tmp_path / "Checkout With Capitals" / "Run"
+    folder.mkdir(parents=True)
+    corner = Corner("tt", VDD, 1.2, 1e-6, None, None, folder)
+    vvp = compile_control(folder)
+    text = f"""control under a folder named with capitals
+vclock clk 0 pulse(0 {VDD} 100n 1n 1n 61.5n 125n)
+vreset rst_n 0 pwl(0 0 300n 0 301n {VDD})
+vrange rdec 0 0
+vcompare cdec 0 0
+{logic(corner, "auto", vvp)}
+rload trk 0 1meg
+.control
+save v(trk)
+tran 1n 3u
+set wr_singlescale
+set wr_vecnames
+wrdata cosim.data v(trk)
+.endc
+.end
+"""
+    waves = run_deck(folder, "cosim", text)
+    trk = waves["v(trk)"]
+    # closed in reset, open after edge 16 of the first frame
+    assert max(trk) > 0.9 * VDD and trk[-1] < 0.1 * VDD

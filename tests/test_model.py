@@ -1,11 +1,12 @@
 import math
+from dataclasses import replace
 
 import pytest
 
 from benches.converter import SimulationError
-from benches.model import (array_capacitors, hold_capacitor, noise_rms, printed_figures, read_noise,
+from benches.blocks import (array_capacitors, hold_capacitor, noise_rms, printed_figures, read_noise,
                            spice_number)
-from model.pumrange_model import (BlockFigures, Stage, code_density, code_error, convert, convert_sequence,
+from model.pumrange_model import (BlockFigures, Readings, Stage, assemble, code_density, code_error, convert, convert_sequence,
                                   counts_to_trip, integrated_noise, interpolate, ktc_noise, linearity,
                                   noise_gain1, noise_gain8, pedestal, ramp_bow, ramp_curvature, ramp_step,
                                   range_threshold, stage_gain, thermal_density, LSB_GAIN1, LSB_GAIN8,
@@ -462,3 +463,98 @@ def test_noise_file_garbled_fails(tmp_path):
         noise_rms(path)
     with pytest.raises(SimulationError):
         noise_rms(tmp_path / "absent.data")
+
+
+# ASSEMBLY
+def readings(**changes):
+    values = dict(sampling=0.8e-12, feedback=0.1e-12, parasitic=0.0, tap=0.2, ota_offset=0.002,
+                  ota_gain={0.2: 1e12, 1.0: 1e12}, reset_step=0.003,
+                  ramp=[(k - 0.5) * STEP for k in range(1, RAMP_COUNTS + 1)],
+                  held_offset={0.1: 0.0, 0.7: 0.0}, trip_offset_held={0.1: 0.0, 0.7: 0.0},
+                  trip_offset_amp={0.3: 0.0, 1.0: 0.0}, threshold_tap=0.080, threshold_held=0.0805,
+                  stage_points=[(0.0125, 0.3075), (0.1, 1.0075)])
+    values.update(changes)
+    return Readings(**values)
+
+
+def bench(gain, vin_low=0.01, vin_high=0.07):
+    return {"gain": gain, "vin_low": vin_low, "vin_high": vin_high}
+
+
+NOISE = {"reset": (0.0, 1.0), "amplify": (0.0, 1.0), "hold": (0.0, 1.0), "preamplifier": (0.0, 1.0)}
+
+
+def test_agreement_is_model_against_gain_bench_in_either_order():
+    assert math.isclose(assemble(readings(gain_bench=bench(8.08)), (0.0125, 0.1)).agreement_pct,
+                        100 * (1 - 8 / 8.08), rel_tol=1e-6)
+    assert math.isclose(assemble(readings(gain_bench=bench(7.92)), (0.0125, 0.1)).agreement_pct,
+                        100 * (8 / 7.92 - 1), rel_tol=1e-6)
+    assert assemble(readings(), (0.0125, 0.1)).agreement_pct is None
+
+
+def test_model_gain_taken_over_the_gain_bench_inputs():
+    # open-loop gain of 100 below 0.5 V out and near-infinite above it
+    low_gain = readings(ota_gain={0.2: 100.0, 0.49: 100.0, 0.51: 1e12, 1.0: 1e12})
+    over_bench = assemble(replace(low_gain, gain_bench=bench(8.0, 0.0, 0.03)), (0.0125, 0.1))
+    assert over_bench.stage_inputs == (0.0, 0.03)
+    assert math.isclose(over_bench.model_gain, stage_gain(0.8e-12, 0.1e-12, 0.0, 100.0), rel_tol=1e-3)
+    upper = assemble(replace(low_gain, gain_bench=bench(8.0, 0.05, 0.1)), (0.0125, 0.1))
+    assert math.isclose(upper.model_gain, 8.0, rel_tol=1e-6)
+
+
+def test_pedestal_from_tap_offset_and_step_with_signs():
+    terms = assemble(readings(), (0.0125, 0.1))
+    assert math.isclose(terms.model_pedestal, 0.205)
+    assert math.isclose(terms.stage.output(0.0), 0.205, abs_tol=1e-9)
+    assert math.isclose(assemble(readings(ota_offset=-0.002), (0.0125, 0.1)).model_pedestal, 0.201)
+    assert math.isclose(assemble(readings(reset_step=-0.003), (0.0125, 0.1)).model_pedestal, 0.199)
+
+
+def test_pedestal_is_not_fitted_to_the_transistors():
+    terms = assemble(readings(stage_points=[(0.0125, 0.3275), (0.1, 1.0275)]), (0.0125, 0.1))
+    assert math.isclose(terms.model_pedestal, 0.205)
+    assert math.isclose(terms.transistor_pedestal, 0.2275)
+    assert math.isclose(terms.pedestal_error_lsb, (0.205 - 0.2275) / 0.0125)
+    higher = assemble(readings(stage_points=[(0.0125, 0.2875), (0.1, 0.9875)]), (0.0125, 0.1))
+    assert math.isclose(higher.pedestal_error_lsb, 1.4)
+
+
+def test_range_offset_sign():
+    terms = assemble(readings(), (0.0125, 0.1))
+    assert math.isclose(terms.range_offset, 0.0005)
+    assert math.isclose(terms.figures.threshold, 0.0805)
+    assert convert(0.0802, terms.figures)[0] == 0
+    below = assemble(readings(threshold_held=0.0795), (0.0125, 0.1))
+    assert math.isclose(below.figures.threshold, 0.0795)
+    assert convert(0.0802, below.figures)[0] == 1
+
+
+def test_preamplifier_noise_referred_to_its_input():
+    terms = assemble(readings(noise=dict(NOISE, preamplifier=(1e-3, 10.0))), (0.0125, 0.1))
+    assert math.isclose(terms.preamplifier_noise, 1e-4)
+    assert math.isclose(terms.noise_gain8, 1e-4 / 8, rel_tol=1e-6)
+    assert math.isclose(terms.noise_gain1, 1e-4)
+
+
+def test_noise_in_the_lsb_of_its_own_gain():
+    terms = assemble(readings(noise=dict(NOISE, reset=(156.25e-6, 1.0), hold=(1.25e-3, 1.0))), (0.0125, 0.1))
+    assert math.isclose(terms.noise_gain8_lsb, 0.1, rel_tol=1e-6)
+    assert math.isclose(terms.noise_gain1_lsb, 0.1, rel_tol=1e-6)
+    output = assemble(readings(noise=dict(NOISE, amplify=(1.25e-3, 1.0))), (0.0125, 0.1))
+    assert math.isclose(output.noise_gain8_lsb, 0.1, rel_tol=1e-6)
+    assert output.noise_gain1_lsb == 0.0
+
+
+def test_assembly_bad_input_fails():
+    with pytest.raises(ValueError):
+        assemble(readings(noise={"reset": (0.0, 1.0)}), (0.0125, 0.1))
+    with pytest.raises(ValueError):
+        assemble(readings(noise=dict(NOISE, preamplifier=(1e-3, 0.0))), (0.0125, 0.1))
+    with pytest.raises(ValueError):
+        assemble(readings(gain_bench=bench(float("nan"))), (0.0125, 0.1))
+    with pytest.raises(ValueError):
+        assemble(readings(reset_step=None), (0.0125, 0.1))
+    with pytest.raises(ValueError):
+        assemble(readings(ota_gain={}), (0.0125, 0.1))
+    with pytest.raises(ValueError):
+        assemble(readings(stage_points=[(0.1, 1.0)]), (0.0125, 0.1))
