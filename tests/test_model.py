@@ -558,3 +558,32 @@ def test_assembly_bad_input_fails():
         assemble(readings(ota_gain={}), (0.0125, 0.1))
     with pytest.raises(ValueError):
         assemble(readings(stage_points=[(0.1, 1.0)]), (0.0125, 0.1))
+
+
+def test_ramp_comparator_offsets_reach_the_codes_with_their_signs():
+    late = assemble(readings(trip_offset_amp={0.3: 0.010, 1.0: 0.010}), (0.0125, 0.1)).figures
+    early = assemble(readings(trip_offset_amp={0.3: -0.010, 1.0: -0.010}), (0.0125, 0.1)).figures
+    assert convert(0.060, late)[1] == convert(0.060, early)[1] + 2
+    late = assemble(readings(trip_offset_held={0.1: 0.010, 0.7: 0.010}), (0.0125, 0.1)).figures
+    early = assemble(readings(trip_offset_held={0.1: -0.010, 0.7: -0.010}), (0.0125, 0.1)).figures
+    assert convert(0.5, late)[1] == convert(0.5, early)[1] + 2
+
+
+# GAIN BENCH DECK
+def test_gain_bench_deck_takes_the_bench_netlist(tmp_path):
+    from benches.blocks import gain_bench_deck
+    from benches.converter import Corner
+
+    corner = Corner("tt", 1.8, 1.2, 1e-6, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    deck = tmp_path / "gain.sp"
+    deck.write_text("gain title\n\n.include spice/gain8.spice\n.INCLUDE spice/mux.spice\nxdut a b gain8\n.end\n")
+    folder, name, text, names = gain_bench_deck(corner, deck)
+    lines = text.splitlines()
+    assert lines[:3] == ["gain title", f".include {tmp_path}/header.spice", f".include {tmp_path}/cells.spice"]
+    assert "spice/" not in text and "xdut a b gain8" in lines
+    assert names == ["gain", "vin_low", "vin_high"] and folder == tmp_path
+    deck.write_text("gain title\nxdut a b gain8\n.end\n")
+    with pytest.raises(SimulationError):
+        gain_bench_deck(corner, deck)
+    with pytest.raises(OSError):
+        gain_bench_deck(corner, tmp_path / "absent.sp")
