@@ -127,31 +127,61 @@ The least margins are the reset phase margin (56.9 degrees at ss_cold_rc_low, ag
 
 ## Model and convert bench
 
-- The model took its ramp from the first frame after power-up. At ss, 1.62 V, 100 C the reference was still settling there, so the model predicted the same wrong code as the converter and convert_code passed. The model's ramp run now starts its ramp one frame after the 20 us start-up limit.
+The model bench, the convert bench and the edges sweep each call one function (`gather` in benches/blocks.py) for their own block runs at the corner, and one pure function (`assemble` in model/pumrange_model.py) turns what those runs measured into the model's terms. No bench reads another's runs. The terms are the stage from the OTA's open-loop gain and the extracted capacitors, the pedestal from the tap, the OTA's offset and the reset step, the range threshold with the range comparator's offset, the ramp comparator's trip offsets behind held and behind amp, the track-and-hold's offset, and the ramp at each evaluation. The gain-8 trip runs also give the stage's transistor outputs, which are only compared with the model.
 
+| Block run | Term |
+|---|---|
+| devices (AC of each MIM size) with the extracted netlist | Cs, Cf, Cp |
+| ota (operating point in reset, AC with the loop broken at six output levels) | tap, OTA offset, open-loop gain |
+| reset_step (stage alone, reset opens with the input still on the array) | pedestal step |
+| threshold (bisection with both track-and-holds and the divider) | range threshold and its offset |
+| ramp (reference and ramp from power-up, first ramp 40 us in) | ramp at each evaluation |
+| trip runs at 0.1 and 0.7 V (gain 1) and 12.5 and 100 mV (gain 8) | held offset, trip offsets |
+
+- The model took its ramp from the first frame after power-up. At ss, 1.62 V, 100 C the reference was still settling there, so the model predicted the same wrong code as the converter and convert_code passed. The model's ramp run now starts its ramp one frame after the 20 us start-up limit.
 - The first trip runs took the comparator's trip point on a slow bench ramp (0.5 mV a clock), which is not the slope the comparator sees in the converter. They now use a bench sawtooth at the real 12.5 mV a clock around each evaluation, whose level at the evaluation advances by 0.5 mV a clock.
+- The convert bench predicted through a line fit of the stage's transistor outputs and the mean of `held_tap`, so neither the OTA's gain with the capacitor ratio nor the range comparator's offset reached its prediction, and the edges sweep used the same figures. Both now predict through `assemble`. The threshold moved from 80.26 mV (mean tap) to 80.69 mV (tap plus 0.54 mV of comparator offset) at tt.
+- The model bench took its pedestal as the transistor pedestal less the model's own intercept, so that term could never disagree. The pedestal is now the tap plus the OTA's offset plus the step that the reset_step run measures, and the model bench and the convert bench print the model minus the transistor pedestal (`pedestal_error_lsb`, in counts of the ramp at the stage output). At tt the step is 4.49 mV and the difference is +0.051 count.
+- The co-simulation failed with "pumrange_control: Unable to open input file" in a checkout under a folder named with capitals, because ngspice lowercases the netlist and with it the absolute path of the compiled control. The decks now name the control relative to the run folder, where it is compiled, and refuse a name with capitals. A test runs the co-simulation in a folder named with capitals and spaces.
+- The four converter runs each started from power-up and waited 20 us for the ramp reference. The conversions from reset are now consecutive frames of one run, with rst_n pulled low after each group's output edge and released so that the next group starts where the next frame would have. The ramp reference is clocked from clk, so it runs through the reset and settles once. The block runs are those that the model's terms need: two trip runs for each gain in place of three, and the threshold, device, OTA and reset-step runs, which are short.
+
+| Convert bench at tt, 3 cores | CPU | Wall |
+|---|---|---|
+| four converter runs, three trip runs a gain | 20.7 min | 8:45 |
+| one converter run, two trip runs a gain | 17.3 min | 9:02 |
+
+Both are from `/usr/bin/time -v signoff sim signoff/pumrange.toml convert --corner tt -j 3` on the shared machine (extracted gain8), the first on commit 92cd469 with its pool cut from four runs at a time to three. The one converter run (120 us of converter time, about 9 minutes) is now the bench's longest run, and the block runs share the other two workers alongside it.
 
 ## Model
 
-The model bench (`python3 -m benches.model`) takes every parameter of the frame equations from its own runs at the corner, with the extracted gain-8 stage. The sampling, feedback and summing-node capacitances are read from the extracted netlist and each MIM size is valued by an AC run of the kit's device. The open-loop gain comes from the stage in amplify with the loop broken at out/fb at six output levels from 0.2 to 1.05 V, and the model integrates 1/A between the reset level and the output. The ramp and the trip runs are those of the convert bench, at two levels for each gain. The range threshold is a bisection of the input with both track-and-holds and the divider. The model then converts slow input ramps at each forced gain, 2000 inputs a count with seeded noise, and DNL and INL come from the code density with both end codes left out. INL is endpoint INL.
+The model bench (`python3 -m benches.model`) takes every term of the frame equations from its own runs at the corner, with the extracted gain-8 stage (table above), plus the gain bench's own deck (benches/gain.sp) and four `.noise` runs. The open-loop gain comes from the stage in amplify with the loop broken at out/fb at six output levels from 0.2 to 1.05 V, and the model integrates 1/A between the reset level and the output. Its stage gain is taken over the gain bench's two inputs (10 and 70 mV), and `gain_agreement_pct` compares it with that deck's figure at the same corner. The model then converts slow input ramps at each forced gain, 2000 inputs a count, and DNL and INL come from the code density with both end codes left out. INL is endpoint INL.
+
+The code density is noise-free, so DNL and INL are the model's own and not the scatter of a noise draw. Each transition is placed to one input step, so every DNL and INL figure is resolved to 0.0005 LSB, which the bench prints as `code_density_resolution_lsb` beside them.
 
 Noise is estimated from `.noise` runs, because ngspice's devices are silent in transient. The terms are the noise across the sampling units in reset, which the opening reset freezes on the summing node, the OTA's output noise in amplify, and the ramp comparator's preamplifier referred to its input, each integrated from 1 kHz to 10 GHz. The held sample does not reach the code at gain 8, so the hold capacitor's noise is counted at gain 1 only.
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| dnl_gain1_lsb | 0.015 | 0.012 | 0.013 |
-| dnl_gain8_lsb | 0.019 | 0.028 | 0.028 |
-| inl_gain1_lsb | 0.027 | 0.028 | 0.027 |
-| inl_gain8_lsb | 0.041 | 0.029 | 0.041 |
-| noise_gain8_lsb (estimate) | 0.212 | 0.189 | 0.250 |
-| gain_agreement_pct | 0.033 | 0.001 | 0.002 |
-| model_stage_gain | 7.9845 | 7.9859 | 7.9823 |
-| transistor_stage_gain | 7.9871 | 7.9858 | 7.9822 |
-| ota_gain_db at 0.6 V out | 81.6 | 82.0 | 80.6 |
-| ramp_step_mv | 12.764 | 12.759 | 12.754 |
+The model_gain bench prints the model's stage gain alone, from the device and OTA runs, in a few seconds a corner. Its row (model_stage_gain, 7.88 to 8.12 at every corner) is what the fault short_ota_nmos_model is judged on. With the OTA's NMOS at 0.15 um it reads 7.690 (tt), 7.802 (ss_cold) and 7.328 (ff_hot), against 7.9845, 7.9859 and 7.9823 without the fault (model_gain bench, extracted gain8, each corner, the faulted copy built by `make layout`).
 
-The figures are from `signoff sim signoff/pumrange.toml model --corner CORNER` at each corner. A run takes about 3 minutes of wall time and 9 CPU minutes on an idle machine.
+| Figure | tt |
+|---|---|
+| dnl_gain1_lsb (resolution 0.0005) | 0.0027 |
+| dnl_gain8_lsb (resolution 0.0005) | 0.0025 |
+| inl_gain1_lsb (resolution 0.0005) | 0.0177 |
+| inl_gain8_lsb (resolution 0.0005) | 0.0257 |
+| noise_gain8_lsb (estimate) | 0.212 |
+| gain_agreement_pct | 0.0016 |
+| model_stage_gain (10 to 70 mV) | 7.9841 |
+| gain_bench_stage_gain | 7.9840 |
+| transistor_stage_gain (trip runs, 12.5 to 100 mV) | 7.9871 |
+| pedestal_error_lsb | 0.051 |
+| reset_step_mv | 4.49 |
+| ota_gain_db at 0.6 V out | 81.6 |
+| ramp_step_mv | 12.764 |
 
+The figures are from `signoff sim signoff/pumrange.toml model --corner tt -j 3` (extracted gain8), which took 8.6 CPU minutes and 3.5 minutes of wall time.
+
+- At tt the gain bench gave 8.006, above the extracted capacitor ratio that bounds it, while the model bench's own transistor runs gave 7.987. The cause was numerical. At the default reltol (1e-3) ngspice integrates the reset switch's charge to within about 1.5 mV of output, and differently in each frame. The gain bench's second frame came out 1.34 mV higher than its first and third at any input, which added 0.022 to a gain taken from two frames, and it was most of the spread over mismatch samples. With reltol 1e-6 in the deck the three frames agree within 3 uV and the run time is unchanged. The gain bench now reads 7.9840 at tt, and 7.9758 to 7.9890 over its 20 mismatch samples, where the spread fell from sigma 0.0156 to 0.0034 (gain bench, tt, extracted gain8, with the next stages below).
+- The gain bench loaded the stage with 60 fF where the mux and the ramp comparator are. It now has the mux on the amp side and the ramp comparator in precharge with the ramp at its reset level, as they are at edge 50 when the output is read, with the top level's wire loads.
 - The stage's finite-gain error was first integrated with trapezoids on a grid that moved with the output. That left an error of about 1e-4 on the slope, as large as the OTA gain term it had to show. The integral of 1/A is now exact for A linear between the measured levels.
-- With 500 inputs a count, DNL read 0.040 and 0.048 LSB at tt, and almost all of it was the scatter of the noise draw (0.003 LSB with the noise set to zero). 2000 inputs a count bring the scatter to about 0.02 LSB.
+- With 500 inputs a count, DNL read 0.040 and 0.048 LSB at tt, and almost all of it was the scatter of the noise draw (0.003 LSB with the noise set to zero). 2000 inputs a count brought the scatter to about 0.02 LSB, still the histogram's own floor (an ideal converter with the same noise gave 0.012 to 0.034 LSB), so the code density is now noise-free.
 - The noise at gain 8 is 0.19 to 0.25 LSB rms, inside the specification's 0.3 LSB but above the 0.15 LSB of the noise budget (pumrange architecture, Error budgets). The largest term is the noise frozen on the summing node when the reset opens, 262 to 355 uV input-referred against 63 to 84 uV for kT/C of the array alone. It is the OTA's white noise, about 80 nV/sqrt(Hz) at the input, over the reset loop's 5.6 MHz. A larger OTA tail or a narrower reset bandwidth would lower it. Neither was tried, because the row is met.
