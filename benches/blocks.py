@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from benches.converter import (CLOCK_PERIOD, RAMP_COUNTS, RAMP_EDGE, ROOT, Schedule, SimulationError, Timing,
+from benches.converter import (CLOCK_PERIOD, RAMP_COUNTS, RAMP_EDGE, ROOT, Schedule, SimulationError,
                                deck, logic, pins, read_waveforms, rising_crossings, run_deck, run_ngspice,
                                value_at)
 from model.pumrange_model import Readings, integrated_noise
