@@ -145,6 +145,16 @@ The model bench, the convert bench and the edges sweep each call one function (`
 - The co-simulation failed with "pumrange_control: Unable to open input file" in a checkout under a folder named with capitals, because ngspice lowercases the netlist and with it the absolute path of the compiled control. The decks now name the control relative to the run folder, where it is compiled, and refuse a name with capitals. A test runs the co-simulation in a folder named with capitals and spaces.
 - The four converter runs each started from power-up and waited 20 us for the ramp reference. The conversions from reset are now consecutive frames of one run, with rst_n pulled low after each group's output edge and released so that the next group starts where the next frame would have. The ramp reference is clocked from clk, so it runs through the reset and settles once. The block runs are those that the model's terms need: two trip runs for each gain in place of three, and the threshold, device, OTA and reset-step runs, which are short.
 
+The convert bench with the model's terms, one run at each corner (`signoff sim signoff/pumrange.toml convert --corner CORNER -j 3`, extracted gain8):
+
+| Corner | 60 mV (range, code) | predicted | 500 mV (range, code) | predicted | forced gain 8, 0.8 V then 60 mV | forced gain 8, 95 mV (predicted) | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 0, 38 | 0, 38 | 1, 39 | 1, 39 | 63, then 38 | 60 (59) | 17.3 min |
+| ss_cold | 0, 37 | 0, 37 | 1, 39 | 1, 39 | 63, then 37 | 59 (59) | 17.4 min |
+| ff_hot | 0, 38 | 0, 38 | 1, 40 | 1, 39 | 63, then 38 | 60 (60) | 19.2 min |
+
+Every range bit was right, and code_error_lsb was 0 at tt and ss_cold and 1 at ff_hot (the 500 mV conversion). The edges sweep (sweeps/edges.toml) now predicts through the same terms, but it has not been run since the change.
+
 | Convert bench at tt, 3 cores | CPU | Wall |
 |---|---|---|
 | four converter runs, three trip runs a gain | 20.7 min | 8:45 |
@@ -162,23 +172,24 @@ Noise is estimated from `.noise` runs, because ngspice's devices are silent in t
 
 The model_gain bench prints the model's stage gain alone, from the device and OTA runs, in a few seconds a corner. Its row (model_stage_gain, 7.88 to 8.12 at every corner) is what the fault short_ota_nmos_model is judged on. With the OTA's NMOS at 0.15 um it reads 7.690 (tt), 7.802 (ss_cold) and 7.328 (ff_hot), against 7.9845, 7.9859 and 7.9823 without the fault (model_gain bench, extracted gain8, each corner, the faulted copy built by `make layout`).
 
-| Figure | tt |
-|---|---|
-| dnl_gain1_lsb (resolution 0.0005) | 0.0027 |
-| dnl_gain8_lsb (resolution 0.0005) | 0.0025 |
-| inl_gain1_lsb (resolution 0.0005) | 0.0177 |
-| inl_gain8_lsb (resolution 0.0005) | 0.0257 |
-| noise_gain8_lsb (estimate) | 0.212 |
-| gain_agreement_pct | 0.0016 |
-| model_stage_gain (10 to 70 mV) | 7.9841 |
-| gain_bench_stage_gain | 7.9840 |
-| transistor_stage_gain (trip runs, 12.5 to 100 mV) | 7.9871 |
-| pedestal_error_lsb | 0.051 |
-| reset_step_mv | 4.49 |
-| ota_gain_db at 0.6 V out | 81.6 |
-| ramp_step_mv | 12.764 |
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| dnl_gain1_lsb (resolution 0.0005) | 0.0027 | 0.0030 | 0.0020 |
+| dnl_gain8_lsb (resolution 0.0005) | 0.0025 | 0.0027 | 0.0025 |
+| inl_gain1_lsb (resolution 0.0005) | 0.0177 | 0.0219 | 0.0212 |
+| inl_gain8_lsb (resolution 0.0005) | 0.0257 | 0.0120 | 0.0296 |
+| noise_gain8_lsb (estimate) | 0.212 | 0.189 | 0.250 |
+| gain_agreement_pct | 0.0016 | 0.0018 | 0.0025 |
+| model_stage_gain (10 to 70 mV) | 7.9841 | 7.9855 | 7.9818 |
+| gain_bench_stage_gain | 7.9840 | 7.9854 | 7.9816 |
+| transistor_stage_gain (trip runs, 12.5 to 100 mV) | 7.9871 | 7.9858 | 7.9822 |
+| pedestal_error_lsb | 0.051 | 0.005 | 0.042 |
+| reset_step_mv | 4.49 | 2.75 | 6.61 |
+| range_offset_mv | 0.54 | 0.34 | 0.93 |
+| ota_gain_db at 0.6 V out | 81.6 | 82.0 | 80.6 |
+| ramp_step_mv | 12.764 | 12.759 | 12.754 |
 
-The figures are from `signoff sim signoff/pumrange.toml model --corner tt -j 3` (extracted gain8), which took 8.6 CPU minutes and 3.5 minutes of wall time.
+The figures are from `signoff sim signoff/pumrange.toml model --corner CORNER -j 3` at each corner (extracted gain8). A run took 8.6 to 9.2 CPU minutes and 3.5 to 4 minutes of wall time.
 
 - At tt the gain bench gave 8.006, above the extracted capacitor ratio that bounds it, while the model bench's own transistor runs gave 7.987. The cause was numerical. At the default reltol (1e-3) ngspice integrates the reset switch's charge to within about 1.5 mV of output, and differently in each frame. The gain bench's second frame came out 1.34 mV higher than its first and third at any input, which added 0.022 to a gain taken from two frames, and it was most of the spread over mismatch samples. With reltol 1e-6 in the deck the three frames agree within 3 uV and the run time is unchanged. The gain bench now reads 7.9840 at tt, and 7.9758 to 7.9890 over its 20 mismatch samples, where the spread fell from sigma 0.0156 to 0.0034 (gain bench, tt, extracted gain8, with the next stages below).
 - The gain bench loaded the stage with 60 fF where the mux and the ramp comparator are. It now has the mux on the amp side and the ramp comparator in precharge with the ramp at its reset level, as they are at edge 50 when the output is read, with the top level's wire loads.
