@@ -153,7 +153,7 @@ The convert bench with the model's terms, one run at each corner (`signoff sim s
 | ss_cold | 0, 37 | 0, 37 | 1, 39 | 1, 39 | 63, then 37 | 59 (59) | 17.4 min |
 | ff_hot | 0, 38 | 0, 38 | 1, 40 | 1, 39 | 63, then 38 | 60 (60) | 19.2 min |
 
-Every range bit was right, and code_error_lsb was 0 at tt and ss_cold and 1 at ff_hot (the 500 mV conversion). The edges sweep (sweeps/edges.toml) now predicts through the same terms, but it has not been run since the change.
+Every range bit was right, and code_error_lsb was 0 at tt and ss_cold and 1 at ff_hot (the 500 mV conversion). The edges sweep (sweeps/edges.toml) now predicts through the same terms. At tt (`signoff sim sweeps/edges.toml edges --corner tt -j 3`, extracted gain8, 32 CPU minutes) every case gave the predicted range and code (edge_range 0, edge_code 0). It was not run at ss_cold or ff_hot.
 
 | Convert bench at tt, 3 cores | CPU | Wall |
 |---|---|---|
