@@ -13,11 +13,13 @@ vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
 rclk clk_src clk 1k
 xnov clk ph1 ph1_b ph2 ph2_b vdd vss nonoverlap
 
-* DIVIDER
-* vref steps up by 5% at 40 us for the stability check
-vvref vref 0 pwl(0 {vref} 40u {vref} 40.001u {1.05*vref})
+* REFERENCE AND DIVIDER
+* vref rises with the supply through the pin's 100 Ohm, as in the converter, and steps up
+* by 5% at 40 us for the stability check
+vvref vref_src 0 pwl(0 0 1u {vref} 40u {vref} 40.001u {1.05*vref})
+rvref vref_src vref 100
 xdiv vref tap80 tap200 vss divider
-* gain-8 stage and threshold copy on the tap
+* gain-8 stage on the tap
 ctap_load tap200 0 50f
 
 * RAMP REFERENCE AND RAMP
@@ -32,8 +34,29 @@ xramp vgate vcas rst out vdd_ramp vss ramp
 vrst rst_in 0 pulse({vdd} 0 6.25u 1n 1n 9.999u 20u)
 xdrst rst_in rst rst_b vdd vss switch_driver
 
-* comparator inputs on the ramp
-cload out 0 30f
+* RAMP COMPARATOR
+* evaluates while clk is low inside the ramp window, as the converter's drivers do
+vcwin cwin_src 0 pulse(0 {vdd} 6.25u 1n 1n 9.999u 20u)
+rcwin cwin_src cwin 100
+xcwin_b cwin cwin_b vdd vss driver_inv
+xnor_c cwin_b clk ceval_in vdd vss driver_nor
+xceval ceval_in ceval ceval_b vdd vss switch_driver
+
+* held sample of 1 pF behind the mux, with amp at the 0.2 V reset level
+vheld held_src 0 0.5
+rheld held_src held 1meg
+chold held 0 1p
+vamp amp 0 0.2
+vsh sh_src 0 {vdd}
+vsa sa_src 0 0
+rsh sh_src sh_in 100
+rsa sa_src sa_in 100
+xdsh sh_in sh sh_b vdd vss switch_driver
+xdsa sa_in sa sa_b vdd vss switch_driver
+xmux held amp sig sh sh_b sa sa_b vdd vss mux
+
+xcmp sig out ceval cdec vbn vbp vdd vss ramp_comparator
+cnext cdec 0 5f
 
 .control
 set num_threads=1
