@@ -75,6 +75,19 @@ The stage is drawn by `scripts/layout/gain8.tcl` (`make layout`) as one cell of 
 - With about 3.6 pF of compensation, returned to `vbp` so that `vgate` starts near the mirrored bias, the start-up is 10.5 us at ss, 1.62 V, 100 C and the overshoot 8.94% at ff, 1.98 V, 0 C (ramp_reference bench, `--corner ss_cold --at temp=100` and `--corner ff_hot --at temp=0`). Returned to vdd, `vgate` starts with the source and its copies off, and the start-up took 31 to 40 us.
 - The capacitor puts the ramp's reset edges onto `vbp`, which biases the OTA, the comparator preamplifier and every PMOS source. The ripple on `vbp` over a settled frame is 0.13 mV at tt, 0.18 mV at ss_cold and 0.07 mV at ff_hot (ramp_reference bench, row vbp_ripple at 0.3 mV, which moves a PMOS source by 1% at most). Over one clock it is about 0.02 mV, and the spread of the per-clock ramp current is under 0.2%, so the capacitor stays on `vbp`.
 
+### Ramp step at the corners and under mismatch
+
+The step must hold 12.5 mV within 1% at every corner (row ramp_step) and within 2% over 20 mismatch samples (row ramp_step_mismatch). Both rows are still open, and the circuit stands as before. The bench now loads the ramp with the real ramp comparator behind the mux and powers `vref` up with the supply through 100 Ohm.
+
+- With the comparator in place of the 30 fF load, the circuit as built gives a step of 12.773 mV, a start-up of 15.5 us and an overshoot of 1.84% at tt (`signoff sim signoff/pumrange.toml ramp_reference --corner tt`, schematic).
+- We checked the cause of the +2% step in scratch runs of the bench at tt. The top plate of a switched capacitor ends its phase at 204.5 mV while the mean of `x` is 200.0 mV, which is +2.2% of step. Removing the 30 fF load raised the step by 0.9%, and 1 fF of wiring on each plate raised it by 1.0%.
+- A DC stand-in of the switched capacitors (625 kOhm on `x`), with each device's threshold moved in turn, puts the step's mismatch at 3.2% rms for the circuit as built. The terms are the servo pair (1.9%), the pmos mirror (1.6%), the fold sinks (1.2%) and the reference source against its copy (1.7%). The sinks carry 1.7 times the pair current in weak inversion, so they weigh more than the pair.
+- The comparator brings a new vbp ripple of 0.69 mV at tt (row vbp_ripple, 0.3 mV). Each ramp reset drops the comparator's nmos tail node, which kicks `vbn`, and `vbn` moves `vbp` through the bias. A slower reset switch (l=4) gave 0.39 mV, 2 pF from `vbp` to vdd gave 0.23 mV but slowed the start-up to 17.1 us, and 1 pF of MIM from `vbn` to ground gave 0.30 mV (scratch runs at tt). A 2 pF MIM on `vbn` is the likely fix and has not been run at the corners.
+- Attempt 1 sampled `x` for the servo only while both plates are open, through two minimum nmos switches in series gated by `ph1_b` and `ph2_b`. It also used a 30/20 lvt pair (600 um2, 1.4 pF on the tap), w=4 l=20 sources, fold sinks of three 0.42/16 devices in series at 0.65 of the tail, a 0.42/10 mirror, a 0.5 pF reservoir and 1 fF of wiring on each plate. The step was 12.601 mV at tt, 12.523 mV at ss_cold and 12.637 mV at ff_hot, the DC estimate of the mismatch 1.0% rms, and the start-up 21.4 us at ss, 1.62 V, 100 C against 20 us (`--corner tt,ss_cold,ff_hot`). The overshoot at ff, 1.98 V, 0 C was 14.4%. It was not kept.
+- The sampled input slows the start-up because the pair's gate follows the tail as the supply rises. It reaches 0.9 to 1.2 V, and the sampler dumps that charge onto `x`, so the servo waits 5 to 7 us for `x` to fall below the tap. Weak-inversion fold currents of 10 to 20 nA then set the rate at which `fold_x` rises and `vgate` moves.
+- Attempt 2 kept attempt 1 with each source as two w=4 l=20 devices in series. The DC estimate fell to 0.71%, but `vgate` settles 90 mV lower, and the start-up took 24 us at tt. Attempt 3 used three lvt devices in series for each source, so that `vgate` sits near `vbp`. The start-up took 35 us at tt and the step settled 4 to 6% low. Neither was kept.
+- Between attempt 1 and the limits, more compensation moved the fast-cold overshoot from 16% to 8% but the slow-hot start-up from 20 us to 26 us. A 256 um2 pair gave 3.8% and 23.8 us, because the sampler's injection on the smaller gate raised the step to 12.68 mV at ff, 1.98 V, 0 C. The servo's loop gain still moves by about two times from slow-hot to fast-cold, and a fourth attempt needs a start-up path that does not rest on the fold currents.
+
 ## Ramp comparator
 
 - The comparator had a 2 to 3 mV systematic trip offset that favoured its last decision, because a NAND latch loaded the StrongARM outputs with a state-dependent capacitance. Inverters now isolate the StrongARM from a NOR latch.
