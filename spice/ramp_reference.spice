@@ -45,7 +45,7 @@ xp_tv1 tail vgate tv1 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.5
 xp_tv2 tv1 vgate tv2 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp_tv3 tv2 vgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* 16 um2 pair for about 1.5 mV offset, weak inversion
+* 16 um2 pair in weak inversion, about 3.9 mV rms of offset from the kit's matching (2% of step)
 xp_inx fold_x x tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp_intap fold_t tap200 tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
