@@ -36,13 +36,14 @@ $(BUILD)/gds/ramp_core.gds: scripts/layout/ramp_core.tcl scripts/layout/draw.tcl
 # CONTROL LOGIC FLOW
 # The stock OpenROAD flow on sky130hd, then OpenSTA at each library corner and an antenna check of every
 # net. The logic benches and the power bench read its results. Set NUM_CORES to hold it to fewer cores.
+# The flow's own make must not inherit this one's job server, which breaks its stage order.
 FLOW_SOURCES := rtl/pumrange_control.sv scripts/flow.sh $(wildcard flow/*)
 
 flow: $(BUILD)/flow/done
 
 $(BUILD)/flow/done: $(FLOW_SOURCES)
 	@rm -f $@
-	scripts/flow.sh $(BUILD)/flow
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL scripts/flow.sh $(BUILD)/flow
 	touch $@
 
 # MAIN JOB

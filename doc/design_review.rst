@@ -173,3 +173,133 @@ their run.
        signoff/pumrange.toml ramp_reference --corner ff_hot --at temp=0`).
      - ramp_reference bench, project row ramp_reference_stability_fast_cold (ff_hot at 0 C); crossings
        table in the design notes
+
+Review of the drawn stage, the model and the control
+----------------------------------------------------
+
+Three readings of what landed with the model, the control and the drawn gain-8 stage: the circuits and
+benches, the model bench and the datasheet, and the control with its benches and flow. The figures after
+each fix name their run. "CI run" is the clean-clone `.ci/run` recorded in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The ramp step was never run under mismatch. The servo pair has about 3.9 mV rms of offset and the
+       reference source and its copy about 1.8 % rms of current; 20 samples at tt gave 11.91 to
+       13.76 mV. The step is also 1.7 % high at every corner.
+     - serious
+     - Not fixed. Three recorded attempts (an end-of-phase sampler on the servo input, larger pair and
+       sources, stacked sources) reached 12.52 to 12.64 mV at the corners and about 1 % rms of
+       mismatch, but each slowed the start-up at ss, 1.62 V, 100 C past 20 us, so none was kept (design
+       notes, Ramp step at the corners and under mismatch).
+     - project row ramp_step on the ramp_reference bench at every corner on the extracted ramp core,
+       open in signoff/pending with its figure; ramp_step_mismatch listed there as not built
+   * - A2
+     - gain, settling and ota_loop loaded the stage with 60 fF, ramp_reference the ramp with 30 fF, and
+       hold and track_hold loaded held with 30 fF and no range comparator.
+     - serious
+     - Each deck instantiates the next stages: the mux and the ramp comparator behind the stage, the
+       comparator on the ramp, and both comparators on held (idle in precharge). The pedestal at ff_hot
+       rose to 0.93 mV, still within 1 mV, and the ramp reference's vbp ripple rose to 0.55 mV, over its
+       0.3 mV row (design notes, Sampling and range decision; Ramp step).
+     - gain, settling, ota_loop, hold, track_hold and ramp_reference benches in the CI run; crossings of
+       the changed benches (design notes, Crossings); row vbp_ripple open in signoff/pending
+   * - A3
+     - The convert bench predicted through a line fit of the stage's transistor outputs and the mean of
+       held_tap, and the model bench fitted its pedestal.
+     - serious
+     - One gathering of block runs (`benches/blocks.py`) that each bench calls for its own runs, and a
+       pure assembly (`assemble` in the model) that predicts through the OTA's open-loop gain, the
+       capacitors, the pedestal from the tap, the OTA's offset and a measured reset-opening step, both
+       comparators' offsets and the ramp at each evaluation. The model bench prints model minus
+       transistor pedestal in LSB.
+     - convert bench (rows convert_range, convert_code), model bench (pedestal_error_lsb), edges sweep
+       at tt (design notes, Model and convert bench)
+   * - A4
+     - The gain bench gave 8.006 at tt, above the extracted Cs/Cf of 7.995 that bounds it.
+     - serious
+     - The cause was ngspice's integration of the reset switch's charge at the default reltol, which
+       differed by 1.34 mV between frames. The gain bench runs at reltol 1e-6 and gives 7.984 at tt;
+       the model's agreement is taken against that bench's own deck, run inside the model bench.
+     - gain bench (stage_gain, stage_gain_mismatch), model bench (gain_agreement_pct)
+   * - A5
+     - The model bench's assembly was untested: agreement as model over model, preamplifier noise at its
+       output, gain-8 noise in gain-1 LSB and a swapped offset sign all passed.
+     - serious
+     - Assembly is a pure function with known-answer tests for each of the four cases.
+     - tests/test_model.py
+   * - A6
+     - No circuit fault moved a model figure.
+     - serious
+     - A short command bench, model_gain, prints the model's stage gain from the OTA's open-loop gain and
+       the extracted capacitors, with a project row at 8 within 1.5 %. The fault short_ota_nmos_model
+       (the OTA's NMOS at 0.15 um) reads 7.33 to 7.80 there.
+     - row model_stage_gain and fault short_ota_nmos_model in the CI run
+   * - A7
+     - The reset test passed on a netlist with no registers, and its gate netlist was not the flow's.
+     - moderate
+     - The flow runs as a build step, and the logic bench's cases and the reset test simulate its routed
+       netlist beside the RTL. The RTL's register bits (41, Yosys after proc) are held equal to the routed
+       netlist's flip-flops. The power bench takes the logic's power from the same netlist with its
+       parasitics.
+     - rows logic_failures, logic_reset and logic_reset_flip_flops; power bench
+   * - A8
+     - No hold-off case in mode 11, so a decode that forced any mode but 00 passed every row.
+     - moderate
+     - Cases holdoff_mode_11 and holdoff_across_auto_codes (00 to 11 to 00 in the middle of a hold-off).
+       That decode slip, applied by hand to a copy of the RTL, gave 12 failures.
+     - logic bench, row logic_holdoff
+   * - Minor
+     - DNL and INL sat at the histogram's own floor.
+     - minor
+     - Code density is noise-free and prints its resolution (0.0005 LSB) beside DNL and INL.
+     - model bench
+   * - Minor
+     - The flow's slew, capacitance and fanout violations were never read, and the antenna count came
+       from the route log alone.
+     - minor
+     - The timing script prints the three counts at each corner, with a fanout limit of 16 set in the
+       SDC (the kit's Liberty has none), and a verbose antenna report of every net is held against the
+       route log.
+     - rows flow_slew_*, flow_capacitance_*, flow_fanout_*, flow_antenna_violations; tests/test_logic_flow.py
+   * - Minor
+     - `final_tripped` and `final_counts` changed no output and their design note was wrong; 20 width
+       warnings; mode pins unsynchronised and undocumented.
+     - minor
+     - Both terms removed and the note corrected, constants sized (Verilator lint clean), `mode` documented
+       as synchronous to `clk` and sampled at edge 0.
+     - logic bench; design notes, Control logic; datasheet, Ports
+   * - Minor
+     - The 1.0 V trip was taken through the mux's held side, which never carries 1.0 V.
+     - minor
+     - The 1.0 V points of the ramp_comparator and ramp_comparator_offset benches come through the amp side.
+     - rows ramp_comparator_offset_1000mv and ramp_comparator_offset_1000mv_mismatch
+   * - Minor
+     - The ramp_reference bench started vref at 1.2 V.
+     - minor
+     - vref rises with the supply through 100 Ohm, as in the converter.
+     - ramp_reference bench
+   * - Minor
+     - The bias "rc filter" (about 9.9 kOhm, pole near 70 MHz) filters nothing; stale comments in
+       ramp_reference.sp, drivers.spice and track_hold.sp.
+     - minor
+     - Comments corrected to the measured values (non-overlap gap about 2 ns, driver edges 0.4 to 0.6 ns
+       into 40 fF).
+     - none needed beyond the benches that use the blocks
+   * - Minor
+     - No wire loads on the switch-gate nets, clock phases, bias lines, held_tap, rdec and cdec.
+     - minor
+     - Estimated loads of 4 to 30 fF in the converter top.
+     - convert and power benches
+   * - Minor
+     - The co-simulation failed in a checkout whose path held a capital letter.
+     - minor
+     - The compiled control is named relative to the run folder.
+     - tests/test_measure.py, a co-simulation in a folder named with capitals
