@@ -189,9 +189,9 @@ Both commands install what they need (a Python environment in `.venv`) on a fres
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges every row of the specification on the benches here. Only a last line of SIGNOFF PASS is signed off. `signoff run signoff/gain8.toml` and `signoff run signoff/ramp_core.toml` end SIGNOFF PASS. `signoff run signoff/pumrange.toml` ends SIGNOFF OPEN, which is not signed off, because the three mismatch rows of the ramp comparator in `signoff/pending` are unmet after three recorded attempts. Every other row, cell and fault of the specification is built and met.
+The project needs the `signoff` command, which judges every row of the specification on the benches here. Only a last line of SIGNOFF PASS is signed off. `signoff run signoff/gain8.toml` and `signoff run signoff/ramp_core.toml` end SIGNOFF PASS. `signoff run signoff/pumrange.toml` ends SIGNOFF OPEN, which is not signed off, because five rows in `signoff/pending` are unmet: the three mismatch rows of the ramp comparator (three recorded attempts), ramp_step (12.71 mV at tt on the extracted ramp core against 12.5 mV within 1 %) and vbp_ripple (0.55 mV at tt against 0.3 mV, with the real comparator on the ramp). ramp_step_mismatch is listed there as not built.
 
-`.ci/run` on a clean clone of commit bf1b794 with an empty HOME took 23.4 minutes of wall time (177 CPU minutes) on 8 cores. It ended SIGNOFF PASS for gain8 and SIGNOFF OPEN for pumrange (43 of 46 items of the spec check passed, every stretch row with a limit met, three of three faults caught), and then 137 passed in the project's own tests. The spec check of pumrange took 22.8 minutes of it. The convert bench at tt holds the critical path: it runs seven block simulations and four converter runs, and under the full load of the other benches it took 19 minutes. The model bench took 9 to 10.5 minutes a corner and the OpenROAD flow 7 minutes beside it.
+`.ci/run` on a clean clone of commit b30ac54 with an empty HOME took 23.6 minutes of wall time and 166.5 CPU minutes (user and system time of the whole run) on 8 cores. It ended SIGNOFF PASS for gain8 and ramp_core and SIGNOFF OPEN for pumrange (50 of 55 items of the spec check passed, four of four faults caught, among them short_ota_nmos_model on the model_gain bench), and then 173 passed in the project's own tests. The spec check of pumrange took 20.4 minutes of it; its share by bench was not recorded in that run. The results table above and the datasheet's tables still come from the run on bf1b794 and have not been regenerated from the run on b30ac54, so their ramp, model, convert, logic and power figures predate the drawn ramp core, the model's own terms, the bench loads and the routed logic netlist; the design notes give the newer single-bench figures with their commands.
 
 That run was the second on a clean clone. The first, on commit 0fc684a, ended the same way, but two of its parallel ngspice runs had started without the start-up file (design notes, Converter bench), so its figures are not used. The commits after bf1b794 change only the README, the datasheet, the plots (drawn from the run on bf1b794) and the plot script's reading of the power figures.
 

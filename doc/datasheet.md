@@ -33,7 +33,7 @@ pumrange is an auto-ranging single-slope ADC for on-die power telemetry in SKY13
 | ibias | analog in | 1 uA into the pin | bias current, sunk by an NMOS diode |
 | clk | in | 8 MHz | conversion clock and ramp reference clock |
 | rst_n | in | low active | asynchronous reset, released on a rising clock edge |
-| mode[1:0] | in | | 00 and 11 auto, 01 forced gain 1, 10 forced gain 8 |
+| mode[1:0] | in | | 00 and 11 auto, 01 forced gain 1, 10 forced gain 8; synchronous to clk, registered at edge 0 of each frame with no synchroniser, so it must meet setup and hold at that edge |
 | range | out | | 1 at gain 1, 0 at gain 8, so the value is code x 8^range fine LSB |
 | code[5:0] | out | | conversion result, saturating at 63 |
 | done | out | | high for one clock when range and code are updated |
@@ -212,7 +212,7 @@ The analog parts are the average power through each block's own supply meter ove
 
 ## Control logic
 
-The control (`rtl/pumrange_control.sv`) runs the frame, the slope counter with the pedestal and latency removal, the range selector with its hold-off and the mode pins. The logic bench runs it in Icarus with a behavioural stand-in for both comparators and checks every frame's range, code, done and switch phases against the frame model's selector, which is written apart from the RTL. Its 25 cases (131 frames) cover the immediate drop, the four-conversion hold-off and its restart, both forced modes, mode changes in the middle of a frame and of a hold-off, codes at 0, 63 and saturation at both gains, and reset asserted and released in the middle of a frame. No check disagrees. The reset test finds no unknown output after reset on the RTL or on the synthesised sky130_fd_sc_hd netlist (4504 samples).
+The control (`rtl/pumrange_control.sv`) runs the frame, the slope counter with the pedestal and latency removal, the range selector with its hold-off and the mode pins. The logic bench runs it in Icarus with a behavioural stand-in for both comparators and checks every frame's range, code, done and switch phases against the frame model's selector, which is written apart from the RTL. Its 27 cases (145 frames) cover the immediate drop, the four-conversion hold-off and its restart, the hold-off in mode 11 and across a change from 00 to 11 and back, both forced modes, mode changes in the middle of a frame and of a hold-off, codes at 0, 63 and saturation at both gains, and reset asserted and released in the middle of a frame. Every case runs on the RTL and on the flow's routed netlist with the kit's cell models, and no check disagrees on either. The reset test finds no unknown output after reset on the RTL or on the routed netlist (4504 samples), and the routed netlist holds as many flip-flops as the RTL has register bits (41).
 
 The stock OpenROAD flow places and routes the control on sky130_fd_sc_hd at 8 MHz in 375 cells and 2998 um2, with no routing or antenna violation (logic_flow bench). It is timed at the kit's ss, 1.60 V, -40 C and ff, 1.95 V, -40 C libraries with a 5 % derate. At 1.6 V the slow cells are slower cold than hot, so the cold views cover the 0 to 100 C range.
 
@@ -235,5 +235,7 @@ The ramp reference and the ramp are one cell, ramp_core, of 164.9 x 154.7 um (25
 
 - The ramp comparator's trip point under mismatch (rows ramp_comparator_offset_50mv_mismatch, ramp_comparator_offset_500mv_mismatch and ramp_comparator_offset_1000mv_mismatch) misses the 5 mV limit after three recorded attempts. Over 20 samples at tt it spreads from -13.1 to 9.8 mV at 0.05 V (7 samples outside) and from -13.1 to 4.7 mV at 0.5 V and 1.0 V (3 outside), about 5.1 to 5.7 mV rms. The input pairs and the weak-inversion NMOS mirrors of the preamplifier contribute about equally. A folded cascode with 48 um2 regular-vt pairs held every sample within 3.4 mV, but its 0.2 pF on the ramp input cut the ramp step by 6 % and moved converter codes by 4 LSB, so it was not kept. The offset of a sample hardly changes with the level (-13.07 to -13.10 mV in the worst sample), so it shifts that part's codes by about one count at either gain and leaves its DNL as it is.
 - The noise at gain 8 is within its row but above the budget, as described under Noise.
+- The ramp step is 1.7 % above 12.5 mV on the extracted ramp core (row ramp_step, 1 %), and its spread under mismatch (row ramp_step_mismatch, 2 % over 20 samples) is not run in CI. The design review's run on the schematic gave 11.91 to 13.76 mV. Three recorded attempts brought the step within 1 % on the schematic but slowed the start-up at ss, 1.62 V, 100 C past 20 us, so none was kept (design notes, Ramp step at the corners and under mismatch). The gain error of the step is carried by the model, so the converter's codes still agree with its prediction.
+- The ripple on `vbp` is over its 0.3 mV row with the real ramp comparator on the ramp, because each ramp reset reaches `vbn` through the comparator's tail.
 - Only the gain-8 stage and the ramp core are drawn. The other blocks are simulated as schematics with estimated wire loads.
 - The routed control logic is not checked for LVS, because the flow's own LVS step fails as installed.
