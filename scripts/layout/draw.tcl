@@ -150,3 +150,14 @@ proc track {span net y {x1 ""} {x2 ""}} {
     set b [expr {[tcl::mathfunc::max {*}$xs] + 0.16}]
     rect metal2 $a [expr {$y-0.16}] $b [expr {$y+0.16}]
 }
+
+# Magic's full rules on the top cell, with a count and the first boxes of each rule
+proc report_full_drc {} {
+    drc style drc(full)
+    drc check
+    drc catchup
+    puts "DRC_COUNT [drc list count total]"
+    foreach {why boxes} [drc listall why] {
+        puts "DRC_WHY $why : [llength $boxes] : [lrange $boxes 0 2]"
+    }
+}

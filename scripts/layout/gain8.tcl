@@ -285,12 +285,6 @@ puts "WROTE $out_dir/gain8.gds"
 # Magic's full rules with GAIN8_DRC=1. They run after the GDS is written, because loading the DRC
 # style drops the resistor's RPM layer from Magic's GDS output.
 if {[info exists env(GAIN8_DRC)]} {
-    drc style drc(full)
-    drc check
-    drc catchup
-    puts "DRC_COUNT [drc list count total]"
-    foreach {why boxes} [drc listall why] {
-        puts "DRC_WHY $why : [llength $boxes] : [lrange $boxes 0 2]"
-    }
+    report_full_drc
 }
 quit -noprompt

@@ -444,12 +444,6 @@ puts "WROTE $out_dir/ramp_core.gds"
 select top cell
 puts "BBOX [lmap v [box values] {expr {$v/200.0}}]"
 if {[info exists env(RAMP_CORE_DRC)]} {
-    drc style drc(full)
-    drc check
-    drc catchup
-    puts "DRC_COUNT [drc list count total]"
-    foreach {why boxes} [drc listall why] {
-        puts "DRC_WHY $why : [llength $boxes] : [lrange $boxes 0 2]"
-    }
+    report_full_drc
 }
 quit -noprompt
