@@ -303,3 +303,9 @@ each fix name their run. "CI run" is the clean-clone `.ci/run` recorded in the R
      - minor
      - The compiled control is named relative to the run folder.
      - tests/test_measure.py, a co-simulation in a folder named with capitals
+   * - Minor
+     - The datasheet gave the schematic's ramp start-up, an unrouted netlist's logic power and no time for
+       ibias.
+     - minor
+     - Figures restated from the extracted ramp core and the routed netlist; ibias applied with vdd.
+     - ramp_reference and power benches

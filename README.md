@@ -30,7 +30,7 @@ The gain-8 stage (OTA, capacitor array and switches) and the ramp core (the ramp
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit bf1b794 (8 cores, empty HOME), which ran `signoff run signoff/gain8.toml` and `signoff run signoff/pumrange.toml` and then the project's tests. "Extracted gain8" means the gain-8 stage from its extracted layout with the other blocks as schematics, and "schematic" means no extracted block takes part. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 100 C, low). Mismatch runs have 20 fixed-seed samples at tt. The table is printed by `python3 scripts/datasheet_table.py --run build/signoff/pumrange --summary` from that run, and the datasheet (doc/datasheet.md) gives the same rows corner by corner. The model rows are stretch rows, and the rows after the flow rows are our own.
+Every figure below but the power row comes from one `.ci/run` on a clean clone of commit bf1b794 (8 cores, empty HOME), which ran `signoff run signoff/gain8.toml` and `signoff run signoff/pumrange.toml` and then the project's tests. The power row is from one run of the power bench at tt on commit 4fb213f (`signoff sim signoff/pumrange.toml power --corner tt`), with the gain-8 stage and the ramp core extracted and the control as the flow's routed netlist with its parasitics. "Extracted gain8" means the gain-8 stage from its extracted layout with the other blocks as schematics, and "schematic" means no extracted block takes part. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 100 C, low). Mismatch runs have 20 fixed-seed samples at tt. The table is printed by `python3 scripts/datasheet_table.py --run build/signoff/pumrange --summary` from that run, and the datasheet (doc/datasheet.md) gives the same rows corner by corner. The model rows are stretch rows, and the rows after the flow rows are our own.
 
 | Row | Limit | Figure | Bench, netlist | Status |
 |---|---|---|---|---|
@@ -47,7 +47,7 @@ Every figure below comes from one `.ci/run` on a clean clone of commit bf1b794 (
 | convert_code_tt | at most 1 LSB | 0 (tt) | convert, extracted gain8 | met |
 | convert_range | at most 0 | 0 (3 corners) | convert, extracted gain8 | met |
 | convert_code | at most 2 LSB | 0 to 1 (3 corners) | convert, extracted gain8 | met |
-| power | at most 120 uW | 44.42 (tt) | power, extracted gain8 | met |
+| power | at most 120 uW | 57.25 (tt) | power, extracted gain8 and ramp core, routed control | met |
 | model_dnl_gain1 | at most 0.5 LSB | 0.01235 to 0.01495 (3 corners) | model, extracted gain8 | met, stretch |
 | model_dnl_gain8 | at most 0.5 LSB | 0.01903 to 0.02844 (3 corners) | model, extracted gain8 | met, stretch |
 | model_inl_gain1 | reported LSB | 0.02678 to 0.0283 (3 corners) | model, extracted gain8 | reported, stretch |
@@ -97,7 +97,7 @@ The conversions of the convert bench, each from power-up and reset through 1 kOh
 | ss_cold | 0, 37 | 0, 37 | 1, 39 | 1, 39 | 63, then 37 | 59 (59) |
 | ff_hot | 0, 38 | 0, 38 | 1, 40 | 1, 39 | 63, then 38 | 60 (60) |
 
-The model bench takes the stage gain from the extracted capacitors (Cs 841 fF, Cf 105.3 fF, Cp 33 fF at tt) and the OTA's open-loop gain (81.6 dB at 0.6 V out at tt), and gives 7.9845 against 7.9871 from its own transistor runs at tt. Its noise at gain 8 is 0.19 to 0.25 LSB rms, an estimate from `.noise` that is within the 0.3 LSB row but above the 0.15 LSB budget, because the OTA's noise frozen on the summing node at the end of reset is larger than kT/C of the array. The power at tt splits into 24.9 uW from vdd for the analog blocks and drivers (10.8 uW of it in the gain-8 stage and 5.1 uW in the ramp comparator), 3.0 uW from vref, 0.6 uW into ibias and 15.9 uW of logic from OpenSTA on the synthesised sky130_fd_sc_hd netlist with its co-simulated activity.
+The model bench takes the stage gain from the extracted capacitors (Cs 841 fF, Cf 105.3 fF, Cp 33 fF at tt) and the OTA's open-loop gain (81.6 dB at 0.6 V out at tt), and gives 7.9845 against 7.9871 from its own transistor runs at tt. Its noise at gain 8 is 0.19 to 0.25 LSB rms, an estimate from `.noise` that is within the 0.3 LSB row but above the 0.15 LSB budget, because the OTA's noise frozen on the summing node at the end of reset is larger than kT/C of the array. The power of 57.2 uW at tt splits into 26.9 uW from vdd for the analog blocks and drivers (10.8 uW of it in the gain-8 stage, 5.1 uW in the ramp comparator and 5.1 uW in the switch drivers), 3.0 uW from vref, 0.6 uW into ibias and 26.7 uW of logic, 9.0 uW of it in the clock tree, from OpenSTA on the flow's routed sky130_fd_sc_hd netlist with its parasitics, propagated clock and co-simulated activity (power bench at tt on commit 4fb213f).
 
 ### Planted faults
 
@@ -116,7 +116,7 @@ Each is a patch that the fault check applies to a copy of the project, and each 
 
 ![Conversions at tt](doc/img/conversion_tt.png)
 
-The plots here and in the datasheet are generated by `scripts/plots.py` (it needs matplotlib) from the runs of the same CI run: the model bench and the convert bench at tt, the settling bench at ss_cold and the power bench at tt. In the 500 mV conversion cdec is still high from power-up until the first evaluation of the ramp, which is why the control ignores cdec before edge 51.
+The plots here and in the datasheet are generated by `scripts/plots.py` (it needs matplotlib): the model bench and the convert bench at tt and the settling bench at ss_cold from the runs of the same CI run, and the power plot by its `power_by_block` from the power bench's run at tt on commit 4fb213f. In the 500 mV conversion cdec is still high from power-up until the first evaluation of the ramp, which is why the control ignores cdec before edge 51.
 
 ### Gain-8 layout
 
@@ -128,7 +128,7 @@ The stage is one cell of 97.4 x 107.8 um (10 496 um2), drawn by `scripts/layout/
 
 ![Ramp core, drawn](doc/img/ramp_core_layout.png)
 
-The ramp reference and the ramp are one cell of 164.9 x 154.7 um (25 512 um2), drawn by `scripts/layout/ramp_core.tcl` (`make layout`). The two reference units and the 32 ramp units are the same 100 fF unit in one 9 x 7 grid with dummies around it, the reference units mirrored about the middle column above their switches. The servo's input pair is common centroid, and the reference and ramp sources are interdigitated in one row with their cascodes. `signoff run signoff/ramp_core.toml` ended SIGNOFF PASS when the cell was drawn, outside the CI run above: zero DRC errors in the kit's KLayout deck and in Magic's full rules, LVS matched, 0.311 fF from each switched plate to all other nets (at most 1 fF) and none between them (at most 0.2 fF). The results table above predates the drawn ramp core, so its ramp_reference rows are from the schematic. On the extracted cell the ramp_reference bench at tt gives a step of 12.685 mV, a start-up of 11.75 us, an overshoot of 0.143 % and a vbp ripple of 0.201 mV (`signoff sim signoff/pumrange.toml ramp_reference --corner tt`). The design notes give the other corners. The plot is generated by `scripts/layout/plot_layout.py ramp_core`.
+The ramp reference and the ramp are one cell of 164.9 x 154.7 um (25 512 um2), drawn by `scripts/layout/ramp_core.tcl` (`make layout`). The two reference units and the 32 ramp units are the same 100 fF unit in one 9 x 7 grid with dummies around it, the reference units mirrored about the middle column above their switches. The servo's input pair is common centroid, and the reference and ramp sources are interdigitated in one row with their cascodes. `signoff run signoff/ramp_core.toml` ended SIGNOFF PASS when the cell was drawn, outside the CI run above: zero DRC errors in the kit's KLayout deck and in Magic's full rules, LVS matched, 0.311 fF from each switched plate to all other nets (at most 1 fF) and none between them (at most 0.2 fF). The results table above predates the drawn ramp core, so its ramp_reference rows are from the schematic. On the extracted cell, with the ramp comparator on the ramp, the ramp_reference bench at tt gives a step of 12.71 mV, a start-up of 11.875 us, an overshoot of 0.039 % and a vbp ripple of 0.547 mV (`signoff sim signoff/pumrange.toml ramp_reference --corner tt` on commit 4fb213f). The same bench gives a start-up of 13.625 us at ss_cold, 12.125 us at ff_hot, 15.125 us at ss, 1.62 V, 100 C and 17.25 us at ff, 1.98 V, 0 C, each with ibias and vref applied together with vdd. The plot is generated by `scripts/layout/plot_layout.py ramp_core`.
 
 ### Edge conversions
 
@@ -191,7 +191,7 @@ Both commands install what they need (a Python environment in `.venv`) on a fres
 
 The project needs the `signoff` command, which judges every row of the specification on the benches here. Only a last line of SIGNOFF PASS is signed off. `signoff run signoff/gain8.toml` and `signoff run signoff/ramp_core.toml` end SIGNOFF PASS. `signoff run signoff/pumrange.toml` ends SIGNOFF OPEN, which is not signed off, because five rows in `signoff/pending` are unmet: the three mismatch rows of the ramp comparator (three recorded attempts), ramp_step (12.71 mV at tt on the extracted ramp core against 12.5 mV within 1 %) and vbp_ripple (0.55 mV at tt against 0.3 mV, with the real comparator on the ramp). ramp_step_mismatch is listed there as not built.
 
-`.ci/run` on a clean clone of commit b30ac54 with an empty HOME took 23.6 minutes of wall time and 166.5 CPU minutes (user and system time of the whole run) on 8 cores. It ended SIGNOFF PASS for gain8 and ramp_core and SIGNOFF OPEN for pumrange (50 of 55 items of the spec check passed, four of four faults caught, among them short_ota_nmos_model on the model_gain bench), and then 173 passed in the project's own tests. The spec check of pumrange took 20.4 minutes of it; its share by bench was not recorded in that run. The results table above and the datasheet's tables still come from the run on bf1b794 and have not been regenerated from the run on b30ac54, so their ramp, model, convert, logic and power figures predate the drawn ramp core, the model's own terms, the bench loads and the routed logic netlist; the design notes give the newer single-bench figures with their commands.
+`.ci/run` on a clean clone of commit b30ac54 with an empty HOME took 23.6 minutes of wall time and 166.5 CPU minutes (user and system time of the whole run) on 8 cores. It ended SIGNOFF PASS for gain8 and ramp_core and SIGNOFF OPEN for pumrange (50 of 55 items of the spec check passed, four of four faults caught, among them short_ota_nmos_model on the model_gain bench), and then 173 passed in the project's own tests. The spec check of pumrange took 20.4 minutes of it; its share by bench was not recorded in that run. The results table above and the datasheet's tables still come from the run on bf1b794 and have not been regenerated from the run on b30ac54, so their ramp, model, convert and logic figures predate the drawn ramp core, the model's own terms, the bench loads and the routed logic netlist, while their power figures come from the power bench's run at tt on commit 4fb213f; the design notes give the newer single-bench figures with their commands.
 
 That run was the second on a clean clone. The first, on commit 0fc684a, ended the same way, but two of its parallel ngspice runs had started without the start-up file (design notes, Converter bench), so its figures are not used. The commits after bf1b794 change only the README, the datasheet, the plots (drawn from the run on bf1b794) and the plot script's reading of the power figures.
 

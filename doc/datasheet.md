@@ -1,6 +1,6 @@
 # pumrange datasheet
 
-pumrange is an auto-ranging single-slope ADC for on-die power telemetry in SKY130 with 1.8 V core devices. It converts a power domain's current-sense voltage of 0 to 0.8 V at 50 kS/s with a gain of 1 or 8, so one fine LSB of 1.5625 mV and a full scale of 0.8 V span 512:1. Each conversion gives a range bit and a 6-bit code. A held sample above the 80 mV threshold is converted at gain 1 in the same frame, and the converter returns to gain 8 after four conversions below it. The ramp step is set by a switched-capacitor reference as a ratio of MIM capacitors times a tap of the reference, so it holds at every process and capacitor corner without trimming. Power is 44.4 uW at 1.8 V, logic included (power bench, tt).
+pumrange is an auto-ranging single-slope ADC for on-die power telemetry in SKY130 with 1.8 V core devices. It converts a power domain's current-sense voltage of 0 to 0.8 V at 50 kS/s with a gain of 1 or 8, so one fine LSB of 1.5625 mV and a full scale of 0.8 V span 512:1. Each conversion gives a range bit and a 6-bit code. A held sample above the 80 mV threshold is converted at gain 1 in the same frame, and the converter returns to gain 8 after four conversions below it. The ramp step is set by a switched-capacitor reference as a ratio of MIM capacitors times a tap of the reference, so it holds at every process and capacitor corner without trimming. Power is 57.2 uW at 1.8 V, logic included, with the control as the flow's routed netlist (power bench at tt on commit 4fb213f).
 
 ## Block diagram
 
@@ -53,7 +53,7 @@ A conversion is 160 clocks of 125 ns (20 us). Edges are counted from the start o
 | 130 | range and code registered, done high for one clock |
 | 130 to 160 | idle |
 
-range and code hold from edge 130 of one frame to edge 130 of the next. After rst_n rises, two clock edges synchronise it and the first frame starts on the next edge, at gain 8. The ramp reference runs from the clock whether or not rst_n is low, and it settles within 15.5 us of power-up (ramp_reference bench), so a frame whose ramp starts 20 us after power-up converts with the settled step. At gain 8 the code is the count less the 16-count pedestal and one count of decision latency. A forced gain 8 above about 98 mV reads 63, and the next frame is unaffected.
+range and code hold from edge 130 of one frame to edge 130 of the next. After rst_n rises, two clock edges synchronise it and the first frame starts on the next edge, at gain 8. The ramp reference runs from the clock whether or not rst_n is low, and it settles within 15.5 us of power-up at the three sign-off corners, and more slowly at the crossings of supply and temperature: 15.1 us at ss, 1.62 V, 100 C and 17.3 us at ff, 1.98 V, 0 C (ramp_reference bench on the extracted ramp core, `signoff sim signoff/pumrange.toml ramp_reference` on commit 4fb213f with `--corner ss_cold --at temp=100` and `--corner ff_hot --at temp=0`). These start-up figures hold with ibias and vref applied together with vdd. A frame whose ramp starts 20 us after power-up converts with the settled step. At gain 8 the code is the count less the 16-count pedestal and one count of decision latency. A forced gain 8 above about 98 mV reads 63, and the next frame is unaffected.
 
 ## Operating conditions
 
@@ -62,7 +62,7 @@ range and code hold from edge 130 of one frame to edge 130 of the next. After rs
 | Supply vdd | 1.62 to 1.98 V |
 | Die temperature | 0 to 100 C |
 | vref | 1.2 V through 100 Ohm |
-| ibias | 1 uA |
+| ibias | 1 uA, applied with vdd |
 | Clock | 8 MHz, 50 % duty |
 | Input source | 0 to 0.8 V through 1 kOhm |
 
@@ -70,7 +70,7 @@ We sign off at three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resist
 
 ## Performance
 
-Every figure below comes from one `.ci/run` on a clean clone of commit bf1b794 (8 cores, empty HOME), which ran `signoff run signoff/gain8.toml` and `signoff run signoff/pumrange.toml`. The table is printed by `python3 scripts/datasheet_table.py --run build/signoff/pumrange` from that run's values and report. "Extracted gain8" means the gain-8 stage from its extracted layout with the other blocks as schematics with estimated wire loads. "Schematic" means that no extracted block takes part. The model rows come from the model bench, which takes its parameters from its own block runs at the same corner with the extracted stage. The logic rows come from Icarus and the OpenROAD flow, which no simulation corner bears on, so they are listed under tt. Mismatch runs have 20 fixed-seed samples at tt. signoff's own table marks every row of this configuration as "on the schematic", while its run notes list the blocks that each bench simulated from their SPICE netlists, and gain8 is never among them.
+Every figure below but the power row comes from one `.ci/run` on a clean clone of commit bf1b794 (8 cores, empty HOME), which ran `signoff run signoff/gain8.toml` and `signoff run signoff/pumrange.toml`. The table is printed by `python3 scripts/datasheet_table.py --run build/signoff/pumrange` from that run's values and report. The power row is from one run of the power bench at tt on commit 4fb213f (`signoff sim signoff/pumrange.toml power --corner tt`), with the gain-8 stage and the ramp core extracted and the control as the flow's routed netlist with its parasitics. "Extracted gain8" means the gain-8 stage from its extracted layout with the other blocks as schematics with estimated wire loads. "Schematic" means that no extracted block takes part. The model rows come from the model bench, which takes its parameters from its own block runs at the same corner with the extracted stage. The logic rows come from Icarus and the OpenROAD flow, which no simulation corner bears on, so they are listed under tt. Mismatch runs have 20 fixed-seed samples at tt. signoff's own table marks every row of this configuration as "on the schematic", while its run notes list the blocks that each bench simulated from their SPICE netlists, and gain8 is never among them.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch at tt | Bench, netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -87,7 +87,7 @@ Every figure below comes from one `.ci/run` on a clean clone of commit bf1b794 (
 | convert_code_tt | at most 1 LSB | 0 |  |  |  | convert, extracted gain8 | met |
 | convert_range | at most 0 | 0 | 0 | 0 |  | convert, extracted gain8 | met |
 | convert_code | at most 2 LSB | 0 | 0 | 1 |  | convert, extracted gain8 | met |
-| power | at most 120 uW | 44.42 |  |  |  | power, extracted gain8 | met |
+| power | at most 120 uW | 57.25 |  |  |  | power, extracted gain8 and ramp core, routed control | met |
 | model_dnl_gain1 | at most 0.5 LSB | 0.01495 | 0.01235 | 0.0133 |  | model, extracted gain8 | met, stretch |
 | model_dnl_gain8 | at most 0.5 LSB | 0.01903 | 0.02792 | 0.02844 |  | model, extracted gain8 | met, stretch |
 | model_inl_gain1 | reported LSB | 0.02678 | 0.0283 | 0.02725 |  | model, extracted gain8 | reported, stretch |
@@ -164,7 +164,7 @@ The converter is untrimmed, so its gain error is set by the ramp step. The step 
 
 ![Ramp at each evaluation, tt](img/ramp_tt.png)
 
-The ramp at each evaluation comes from the convert bench's ramp run at tt, a frame that starts once the reference has settled. Its step is 12.767 mV (convert bench, tt), and it stays within 0.22 mV of its least-squares line over the 80 evaluations (model bench, tt). The slope near 1.0 V differs from the slope near 0 V by -0.16 % at ss_cold (ramp_slope_change). The reference settles to 1 % within 15.5 us of power-up at every corner and within 10.5 us at ss, 1.62 V, 100 C.
+The ramp at each evaluation comes from the convert bench's ramp run at tt, a frame that starts once the reference has settled. Its step is 12.767 mV (convert bench, tt), and it stays within 0.22 mV of its least-squares line over the 80 evaluations (model bench, tt). The slope near 1.0 V differs from the slope near 0 V by -0.16 % at ss_cold (ramp_slope_change). The reference settles to 1 % within 15.5 us of power-up at tt, ss_cold and ff_hot: 11.9, 13.6 and 12.1 us (ramp_reference bench on the extracted ramp core, `signoff sim signoff/pumrange.toml ramp_reference` on commit 4fb213f at each corner).
 
 ![Conversions at tt](img/conversion_tt.png)
 
@@ -195,20 +195,19 @@ The total is within the specification's 0.3 LSB, but above the 0.15 LSB that we 
 
 | Part (power bench, tt, 1.8 V, 50 kS/s, auto mode) | Power (uW) |
 |---|---|
-| gain-8 stage (OTA and switches) | 10.85 |
+| gain-8 stage (OTA and switches) | 10.84 |
 | ramp comparator | 5.14 |
+| switch drivers | 5.07 |
 | bias | 3.83 |
-| switch drivers | 3.09 |
-| ramp reference | 1.34 |
-| ramp | 0.59 |
-| range comparator | 0.02 |
+| ramp core (ramp reference and ramp) | 1.98 |
+| range comparator | 0.03 |
 | track-and-holds and mux | 0.00 |
 | divider, from vref | 3.02 |
 | bias pin (ibias) | 0.64 |
-| control logic, OpenSTA on the synthesised sky130_fd_sc_hd netlist | 15.90 |
-| total, against the 120 uW limit | 44.42 |
+| control logic, OpenSTA on the flow's routed sky130_fd_sc_hd netlist with its parasitics and propagated clock | 26.70 |
+| total, against the 120 uW limit | 57.25 |
 
-The analog parts are the average power through each block's own supply meter over one frame at each gain (60 mV, then 500 mV) in the whole-converter transient with the extracted stage. The logic share is OpenSTA's report_power with the activity of the gate netlist co-simulated over the same frames.
+Every figure of the table is from one run of the power bench at tt on commit 4fb213f (`signoff sim signoff/pumrange.toml power --corner tt`). The analog parts are the average power through each block's own supply meter over one frame at each gain (60 mV, then 500 mV) in the whole-converter transient with the gain-8 stage and the ramp core extracted. The logic share is OpenSTA's report_power on the flow's routed netlist, read with its extracted parasitics and a propagated clock, with the activity of that netlist co-simulated over the same frames. Of its 26.7 uW, OpenSTA puts 14.6 uW in the flip-flops, 9.0 uW in the clock tree and 3.1 uW in the combinational cells.
 
 ## Control logic
 
