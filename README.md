@@ -193,7 +193,7 @@ The project needs the `signoff` command, which judges every row of the specifica
 
 `.ci/run` on a clean clone of commit b2fd74c with an empty HOME took 29.3 minutes of wall time and 206.3 CPU minutes (user and system time of the whole run, from `/usr/bin/time -v`) on 8 cores. It ended SIGNOFF PASS for gain8 and ramp_core and SIGNOFF OPEN for pumrange (50 of 55 items of the spec check passed, four of four faults caught, among them short_ota_nmos_model on the model_gain bench), and then 173 passed in the project's own tests. The spec check of pumrange took 25.3 minutes of it; its share by bench was not recorded. That run is over the project's budget of 200 CPU minutes for `.ci/run`. The run on commit b30ac54 took 23.6 minutes of wall time and 166.5 CPU minutes on 8 cores; the commits between change only the procedure of Magic's DRC report in the layout scripts and documents, so the same work took about a quarter more CPU time in the later run, and the budget is not held with a margin that covers that spread. The results table above and the datasheet's tables still come from the run on bf1b794 and have not been regenerated from the runs on b30ac54 or b2fd74c, so their ramp, model, convert and logic figures predate the drawn ramp core, the model's own terms, the bench loads and the routed logic netlist, while their power figures come from the power bench's run at tt on commit 4fb213f; the design notes give the newer single-bench figures with their commands.
 
-That run was the second on a clean clone. The first, on commit 0fc684a, ended the same way, but two of its parallel ngspice runs had started without the start-up file (design notes, Converter bench), so its figures are not used. The commits after bf1b794 change only the README, the datasheet, the plots (drawn from the run on bf1b794) and the plot script's reading of the power figures.
+The run on bf1b794, whose figures fill the results table, was the second on a clean clone of that line of work. The first, on commit 0fc684a, ended the same way, but two of its parallel ngspice runs had started without the start-up file (design notes, Converter bench), so its figures are not used.
 
 ## Repository
 
